@@ -1,0 +1,138 @@
+output block: pulse former, mixer and driver into 100 ohm
+
+.param wt=4
+.param bit0={wt-2*floor(wt/2)}
+.param bit1={floor(wt/2)-2*floor(wt/4)}
+.param bit2={floor(wt/4)}
+.param carrier=4e9 tank_peak=0.45
+.param enable_at_start=0
+
+* quad gate bias, one threshold above a copy of the baseband high level
+.subckt ref_vblo vdd vss nbias out
+xmir mirror nbias vss vss sg13_lv_nmos w=1.6u l=0.5u
+xpd mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo out mirror vdd vdd sg13_lv_pmos w=2u l=0.5u
+xrep out out copy vss sg13_lv_nmos w=12u l=0.13u ng=4
+xpu top vss vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xrt top copy vss rsil w=0.5u l=284u
+xrb copy vss vss rsil w=0.5u l=113u
+.ends ref_vblo
+
+* driver gate bias, a pair replica on a fixed tail drop
+.subckt ref_vbdrv vdd vss nbias out
+xmir mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u
+xpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
+xpo out mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
+xrep out out source vss sg13_lv_nmos w=0.8u l=0.13u
+xrt source vss vss rsil w=0.5u l=427u
+.ends ref_vbdrv
+
+* supply and bias
+vsup supply 0 {vdd}
+rsup supply vdd 0.2
+ibias vdd nbias 50u
+rbias vdd nbias 1meg
+xdiode nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* logic inputs through 1k
+vsq sqsource 0 pulse(0 {vdd} 5n 50p 50p 15.95n 32n)
+rsq sqsource sq 1k
+ven ensource 0 pwl(0 {vdd*enable_at_start} 1n {vdd*enable_at_start} 1.05n {vdd})
+ren ensource en 1k
+vw0 w0source 0 {vdd*bit0}
+rw0 w0source wt0 1k
+vw1 w1source 0 {vdd*bit1}
+rw1 w1source wt1 1k
+vw2 w2source 0 {vdd*bit2}
+rw2 w2source wt2 1k
+
+* tank stand-in
+vtp tpsource 0 sin({vdd} {tank_peak} {carrier} 0 0 0)
+rtp tpsource tp 70
+vtn tnsource 0 sin({vdd} {tank_peak} {carrier} 0 0 180)
+rtn tnsource tn 70
+
+* references
+xvblo vdd 0 nbias vblo ref_vblo
+xvbdrv vdd 0 nbias vbdrv ref_vbdrv
+
+* chain under test
+xpulse vdd 0 en sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+xmix tp tn vblo bbp bbn rfp rfn 0 mixer
+xdrv vdd 0 en rfp rfn vbdrv nbias outp outn driver
+
+* wire estimates and load
+xwbp bbp 0 cparasitic c=10f
+xwbn bbn 0 cparasitic c=10f
+xwrp rfp 0 cparasitic c=10f
+xwrn rfn 0 cparasitic c=10f
+xwop outp 0 cparasitic c=30f
+xwon outn 0 cparasitic c=30f
+rload outp outn 100
+
+.options method=trap
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) i(vsup)
+
+* two pulses at code wt, enable rising at 1 ns
+tran 4p 70n 0 4p
+
+* envelope as a half-period running max of |diff|, so the width is the span
+* of the half-peak crossings plus half a carrier period
+let diff = v(outp)-v(outn)
+let mag = abs(diff)
+meas tran pulse_peak max mag from=37n to=40n
+meas tran pulse_max max diff from=37n to=40n
+meas tran pulse_min min diff from=37n to=40n
+meas tran gap_max max diff from=10n to=35n
+meas tran gap_min min diff from=10n to=35n
+let half = pulse_peak/2
+meas tran rise when mag=half rise=1 from=37n to=40n
+meas tran fall when mag=half fall=last from=37n to=40n
+meas tran supply avg i(vsup) from=35n to=67n
+meas tran bb_high max v(bbp) from=37n to=40n
+meas tran bb_rise when v(bbp)=0.14 rise=1 from=37n to=40n
+meas tran bb_fall when v(bbp)=0.14 fall=1 from=37n to=40n
+meas tran bbn_max max v(bbn) from=37n to=40n
+let gate = v(xdrv.gatep)-v(xdrv.gaten)
+meas tran gate_max max gate from=37.3n to=37.8n
+meas tran gate_min min gate from=37.3n to=37.8n
+meas tran vblo_dc avg v(vblo) from=10n to=30n
+meas tran vbdrv_dc avg v(vbdrv) from=10n to=30n
+meas tran idle_max max diff from=0.2n to=0.9n
+meas tran idle_min min diff from=0.2n to=0.9n
+
+let width_ns = (fall-rise+125p)*1e9
+let baseband_ns = (bb_fall-bb_rise)*1e9
+let out_mvpp = (pulse_max-pulse_min)*1e3
+let leakage_db = 20*log10((pulse_max-pulse_min)/(gap_max-gap_min))
+let ivdd_ma = -supply*1e3
+let gate_mvpk = (gate_max-gate_min)*500
+let disabled_mvpp = (idle_max-idle_min)*1e3
+let bb_high_mv = bb_high*1e3
+let bbn_max_mv = bbn_max*1e3
+let vblo_v = vblo_dc
+let vbdrv_v = vbdrv_dc
+print width_ns out_mvpp leakage_db ivdd_ma
+print baseband_ns gate_mvpk disabled_mvpp bb_high_mv bbn_max_mv vblo_v vbdrv_v
+
+* width at codes 0, 4 and 7, enabled from the start so that nbias has settled
+alterparam enable_at_start=1
+foreach code 0 4 7
+  alterparam wt=$code
+  reset
+  tran 4p 9n 0 4p
+  let diff = v(outp)-v(outn)
+  let mag = abs(diff)
+  meas tran code_peak max mag from=5n to=8n
+  let code_half = code_peak/2
+  meas tran code_rise when mag=code_half rise=1 from=5n to=8n
+  meas tran code_fall when mag=code_half fall=last from=5n to=8n
+  let width_ns_wt$code = (code_fall-code_rise+125p)*1e9
+  print width_ns_wt$code
+end
+.endc
+
+.end

@@ -1,0 +1,52 @@
+* Bias references and the VCO tail
+
+.subckt bias vdd vss ibias en tail nbias vblo vbclk vbdrv
+
+* reference diode, always on
+* The strap only joins the ibias and nbias ports, which are one net.
+XRS ibias nbias vss rsil w=2u l=0.5u
+XMD nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+
+* VCO tail mirror, k = 200
+XMT mirror nbias vss vss sg13_lv_nmos w=800u l=0.5u ng=200
+
+* enable buffer
+* The switch gate is about 0.8 pF and EN arrives through about 1 kohm, which
+* would take over 1 ns. Two inverters bring the tail up in about 0.3 ns.
+XBP1 en_bar en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XBN1 en_bar en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XBP2 switch_gate en_bar vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16
+XBN2 switch_gate en_bar vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+
+* enable switch on the mirror drain
+* Sized for under 30 mV at balance. Once the tank swings, the common source
+* rises and the drop grows to about 60 mV, where the mirror has headroom.
+XSW tail switch_gate mirror vss sg13_lv_nmos w=1200u l=0.13u ng=120
+
+* quad gate reference
+* A quad-type switch carries 20 uA on a x16 copy of the baseband attenuator,
+* so vblo tracks one threshold above the baseband high level at every corner.
+XLM lo_mirror nbias vss vss sg13_lv_nmos w=1.6u l=0.5u
+XLPD lo_mirror lo_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u
+XLPO vblo lo_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u
+XLR vblo vblo lo_copy vss sg13_lv_nmos w=12u l=0.13u ng=4
+XLPU lo_top vss vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+XLRT lo_top lo_copy vss rsil w=0.5u l=284u
+XLRB lo_copy vss vss rsil w=0.5u l=113u
+
+* driver gate reference, a pair replica on a fixed tail drop
+XDM drv_mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u
+XDPD drv_mirror drv_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
+XDPO vbdrv drv_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
+XDR vbdrv vbdrv drv_source vss sg13_lv_nmos w=0.8u l=0.13u
+XDRT drv_source vss vss rsil w=0.5u l=427u
+
+* prescaler clock-pair reference
+XCM clk_mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XCPD clk_mirror clk_mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XCPO vbclk clk_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XCR vbclk vbclk clk_headroom vss sg13_lv_nmos w=3u l=0.13u ng=1
+XCRH clk_headroom vss vss rsil w=0.5u l=145u
+XCF vbclk vss cap_cmim w=20u l=20u
+
+.ends bias

@@ -1,0 +1,26 @@
+* output driver, resistively loaded pair into 100 ohm
+.subckt driver vdd vss en rfp rfn vbdrv nbias outp outn
+
+* gate coupling and bias
+xcdp rfp gatep cap_cmim w=32u l=32u
+xcdn rfn gaten cap_cmim w=32u l=32u
+xrdp gatep vbdrv vss rsil w=0.5u l=300u
+xrdn gaten vbdrv vss rsil w=0.5u l=300u
+
+* pair and loads
+xpp outn gatep common vss sg13_lv_nmos w=96u l=0.13u ng=24
+xpn outp gaten common vss sg13_lv_nmos w=96u l=0.13u ng=24
+xlp vdd outp vss rsil w=4u l=33u
+xln vdd outn vss rsil w=4u l=33u
+
+* enable buffer
+xe1p enn en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xe1n enn en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xe2p enb enn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xe2n enb enn vss vss sg13_lv_nmos w=4u l=0.13u
+
+* tail, 160 units, switch on the drain side
+xsw common enb tail vss sg13_lv_nmos w=200u l=0.13u ng=40
+xtail tail nbias vss vss sg13_lv_nmos w=640u l=0.5u ng=160
+
+.ends driver

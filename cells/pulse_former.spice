@@ -1,0 +1,107 @@
+* pulse former: starved delay, AND gates and baseband attenuators
+.subckt pulse_former vdd vss en sq wt0 wt1 wt2 nbias bbp bbn
+
+* input buffers
+xsq1p sqn sq vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsq1n sqn sq vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsq2p sqb sqn vdd vdd sg13_lv_pmos w=3u l=0.13u
+xsq2n sqb sqn vss vss sg13_lv_nmos w=1.5u l=0.13u
+xen1p enn en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xen1n enn en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xen2p enb enn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xen2n enb enn vss vss sg13_lv_nmos w=1u l=0.13u
+
+* width code, inverted for the pmos cap switches
+xw0p wt0n wt0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw0n wt0n wt0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw1p wt1n wt1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw1n wt1n wt1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw2p wt2n wt2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw2n wt2n wt2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* starving bias
+* The foot nodes kick the starving gates by tens of mV on every edge, and
+* nbias alone is too soft to hold them, so the gates get their own RC filter.
+xbiasr nbias starve vss rsil w=0.5u l=700u
+xbiasc starve vss cap_cmim w=30u l=30u
+
+* delay chain
+* Each section is a pull-down starved to 100 uA from nbias, a MIM load and a
+* plain inverter, so only the rising edge of sq is slowed and the chain resets
+* fast while sq is low.
+xd1p ramp1 sqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd1n ramp1 sqb foot1 vss sg13_lv_nmos w=1u l=0.13u
+xd1s foot1 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xd1c ramp1 vss cap_cmim w=2.77u l=2.77u
+xd1ip stage1 ramp1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd1in stage1 ramp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+xd2p ramp2 stage1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd2n ramp2 stage1 foot2 vss sg13_lv_nmos w=1u l=0.13u
+xd2s foot2 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xd2c ramp2 vss cap_cmim w=2.77u l=2.77u
+xd2ip stage2 ramp2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd2in stage2 ramp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+xd3p ramp3 stage2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd3n ramp3 stage2 foot3 vss sg13_lv_nmos w=1u l=0.13u
+xd3s foot3 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xd3c ramp3 vss cap_cmim w=2.77u l=2.77u
+xd3ip stage3 ramp3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd3in stage3 ramp3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+xd4p ramp4 stage3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd4n ramp4 stage3 foot4 vss sg13_lv_nmos w=1u l=0.13u
+xd4s foot4 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xd4c ramp4 vss cap_cmim w=2.77u l=2.77u
+xd4ip stage4 ramp4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd4in stage4 ramp4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+xdop delayn stage4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdon delayn stage4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* binary width caps
+* PMOS switches, because the ramps fall from VDD and an NMOS would only
+* connect its cap after the first threshold of the fall.
+xb0s ramp1 wt0n bit0 vdd sg13_lv_pmos w=2u l=0.13u
+xb0c bit0 vss cap_cmim w=2.61u l=2.61u
+xb1s ramp2 wt1n bit1 vdd sg13_lv_pmos w=2u l=0.13u
+xb1c bit1 vss cap_cmim w=4.16u l=4.16u
+xb2s ramp3 wt2n bit2 vdd sg13_lv_pmos w=4u l=0.13u
+xb2c bit2 vss cap_cmim w=5.72u l=5.72u
+
+* pulse gate, nand3 and three inverters
+xpap nandp sqb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpbp nandp delayn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpcp nandp enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpan nandp sqb nandp1 vss sg13_lv_nmos w=1.5u l=0.13u
+xpbn nandp1 delayn nandp2 vss sg13_lv_nmos w=1.5u l=0.13u
+xpcn nandp2 enb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xp1p drivep1 nandp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp1n drivep1 nandp vss vss sg13_lv_nmos w=1u l=0.13u
+xp2p drivep2 drivep1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xp2n drivep2 drivep1 vss vss sg13_lv_nmos w=4u l=0.13u
+xp3p topp drivep2 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xp3n topp drivep2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* matched gate, delay input held low
+xmap nandm sqb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmbp nandm vss vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmcp nandm enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xman nandm sqb nandm1 vss sg13_lv_nmos w=1.5u l=0.13u
+xmbn nandm1 vss nandm2 vss sg13_lv_nmos w=1.5u l=0.13u
+xmcn nandm2 enb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xm1p drivem1 nandm vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm1n drivem1 nandm vss vss sg13_lv_nmos w=1u l=0.13u
+xm2p drivem2 drivem1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm2n drivem2 drivem1 vss vss sg13_lv_nmos w=4u l=0.13u
+xm3p topm drivem2 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xm3n topm drivem2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* attenuators, 0.3 V high into about 75 ohm
+xrtp topp bbp vss rsil w=3u l=106u
+xrbp bbp vss vss rsil w=3u l=41.6u
+xrtm topm bbn vss rsil w=3u l=106u
+xrbm bbn vss vss rsil w=3u l=41.6u
+
+.ends pulse_former

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The block plan was reviewed once before any circuit was drawn. The readers had
+only the specification, the locked limits and the plan, and worked concrete
+cases by hand from the kit's model corner files, process figures and standard
+cell tables. No circuit was simulated in that review. Every finding below
+changed the plan, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pulse width set by plain inverters on VDD. Trimmed to 1.00 ns at
+       1.2 V and 27 C, such a chain reaches 1.21 to 1.31 ns at ss, 1.08 V and
+       85 C and 0.74 to 0.78 ns at ff and -40 C, before trim residue and edge
+       shaping, and half a trim step is 5.5 to 7.8% at ss.
+     - high
+     - The delay chain is current-starved from nbias and loaded with MIM
+       capacitors, so its delay goes as C (VDD/2) / I. Plain stages may be
+       mixed in to cancel the supply slope. The code range only spans what
+       this chain's spread needs, with steps of 0.06 ns or less.
+     - trim.width_ns at every corner; the pulse former's block bench
+       (output_block) at ss_cold and ff_hot.
+   * - R2
+     - Start-up with EN on the mirror gates. 50 uA must charge several pF of
+       tail gate capacitance, so the tails take 9 to 90 ns to come up, the
+       1 mV kick on the tank decays long before the pair has gain, and the
+       90% point lands at 16 to 30 ns or later at ss_cold. A 25 ns bench would
+       also take its final amplitude while the tail still rises.
+     - high
+     - IBIAS and every reference stay on. EN closes an NMOS switch in series
+       with each tail drain (30 mV at full current), so the tails settle
+       within about 0.3 ns and the kick survives. Mirrors are long enough for
+       15% tail accuracy. The vco bench runs 50 ns and takes the final
+       amplitude as the mean of the last 10 ns, which must move less than 1%.
+     - vco.startup_ns at every corner, with the tail current's 90% time
+       (tail90_ns) printed beside it.
+   * - R3
+     - Quad gate bias from a VDD divider. At ss_cold the switches' peak
+       overdrive is 0.18 V, the RF nodes float for up to 38% of the cycle and
+       the output falls to 240 to 260 mV peak-to-peak. At ff_hot the switches
+       on the low baseband side barely turn off.
+     - medium
+     - vblo comes from a replica, a quad-type switch on a copy of the
+       baseband high level, so the overdrive is the same at every corner.
+       Quad and coupling are sized for 0.25 V at the driver gates at ss_cold,
+       and the driver loads are 60 ohm so that full switching gives 300 mV at
+       the worst crossing (ss, bcs rsil, -40 C, tail 15% low).
+     - trim.out_mvpp at every corner; output_block at ss_cold and ff_hot.
+   * - R4
+     - A bank rule of 4.30 GHz at code 0 and 3.70 GHz at code 15 at every
+       corner. With the MIM at plus or minus 10% a 0.48 pF bank cannot meet
+       it, and a 0.74 pF bank that does would push ff code 0 beyond the
+       prescaler and make half a step 0.86%.
+     - medium
+     - The bank stays at 0.48 pF. At every process corner at 1.2 V and 27 C
+       the carrier must lie above 4.0 GHz at code 1 and below it at code 14.
+       Half a step is budgeted at 0.56%, the readings are taken at codes 2
+       and 13, and the prescaler must divide from 3.5 to 4.6 GHz.
+     - The trim bench prints both DIVOUT readings, the chosen code and its
+       fitted residual (ft_residual_pct) at every corner; vco_block prints
+       the carrier at the end codes.
+   * - R5
+     - CI time. With 250 to 400 devices and faults run after every other
+       check, a 2-core machine needs about 57 minutes at the plan's unmeasured
+       simulation rate, and reaches the 120 minute limit if the rate is 2.2
+       times worse.
+     - medium
+     - The starved chain cuts the device count. One 100 ns chain run at tt is
+       timed and recorded, and each bench's time budget follows from it.
+       Reading transients are about 60 ns. The circuit fault that does not
+       involve the model is aimed at the chain bench.
+     - The timing in doc/simulation_time.rst and the recorded time of the
+       whole CI run.
+   * - R6
+     - The Rp budget left out the pair's output conductance, so Rp is 135 to
+       144 ohm, the amplitude 0.86 to 0.92 V and the loop gain 2.7 to 2.9,
+       not 3.
+     - low
+     - The Rp budget is 140 ohm with the pair's conductance counted, and the
+       pair needs at least 43 mS per device.
+     - vco.startup_ns and the vco bench's amplitude (amp_v) at ss_hot and
+       ss_cold.
+
+Runs that exist now
+-------------------
+
+The vco, chain and trim benches run in CI under ``signoff run`` at every
+corner of the locked limits. The block benches in benches/blocks.toml are run
+by hand while designing (``make blocks``) and are not part of CI.

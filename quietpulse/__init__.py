@@ -1,0 +1,1 @@
+"""Measurements, production trim and bench scripts for the quietpulse pulse generator."""

@@ -1,0 +1,197 @@
+"""Waveform measurements for the quietpulse benches and the trim program."""
+
+import math
+
+import numpy as np
+
+from .waveform import WaveformError, uniform
+
+RESAMPLE_STEP = 1e-12
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, value, level, direction="rise"):
+    """Times at which value crosses level, interpolated between samples."""
+    above = value >= level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"direction {direction!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start:.3g} s and {stop:.3g} s")
+    return time[keep], value[keep]
+
+
+def carrier_frequency(time, value, start, stop):
+    """Mean frequency from rising zero crossings between start and stop."""
+    edges = crossings(*window(time, value, start, stop), 0.0)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} carrier crossings between {start:.3g} s and {stop:.3g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def cycle_peaks(time, value):
+    """Peak magnitude of each half cycle, placed at its time of peak.
+
+    Suits a clean tank signal with no baseband content.
+    """
+    grid, samples = uniform(time, value, RESAMPLE_STEP)
+    sign = np.signbit(samples)
+    bounds = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    if len(bounds) < 3:
+        raise MeasureError("fewer than two half cycles")
+    peak_times, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        segment = np.abs(samples[first:last])
+        top = int(np.argmax(segment))
+        peak_times.append(grid[first + top])
+        peaks.append(segment[top])
+    return np.array(peak_times), np.array(peaks)
+
+
+def envelope(time, value, centre, half_band=3.5e9, taper=1e9):
+    """Envelope of a band around centre, from the analytic signal.
+
+    The band edges are raised-cosine tapers, so the filter rings for about 1/taper.
+    """
+    grid, samples = uniform(time, value, RESAMPLE_STEP)
+    samples = samples - samples.mean()
+    count = len(samples)
+    spectrum = np.fft.fft(samples)
+    frequency = np.fft.fftfreq(count, RESAMPLE_STEP)
+
+    ramp = np.clip((half_band + taper / 2 - np.abs(frequency - centre)) / taper, 0.0, 1.0)
+    gain = 0.5 - 0.5 * np.cos(math.pi * ramp)
+    gain[frequency <= 0] = 0.0
+    return grid, np.abs(np.fft.ifft(2.0 * spectrum * gain))
+
+
+def pulse_regions(grid, env, fraction=0.5, stop=None):
+    """(start, stop) of each complete run of the envelope above fraction of its peak.
+
+    Only runs that end before stop count, and the peak is taken before stop too.
+    """
+    stop = grid[-1] if stop is None else stop
+    peak = env[grid <= stop].max()
+    if not peak > 0:
+        raise MeasureError("envelope is zero")
+    level = fraction * peak
+    rises = crossings(grid, env, level, "rise")
+    falls = crossings(grid, env, level, "fall")
+    regions = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) and later[0] <= stop:
+            regions.append((rise, later[0]))
+    return regions
+
+
+def half_envelope_width(grid, env, region):
+    """Width of one pulse at half of its own envelope peak."""
+    start, stop = region
+    pad = stop - start
+    _, local = window(grid, env, start - pad, stop + pad)
+    peak = local.max()
+    rises = crossings(grid, env, 0.5 * peak, "rise")
+    falls = crossings(grid, env, 0.5 * peak, "fall")
+    rise = rises[(rises >= start - pad) & (rises <= stop)]
+    fall = falls[(falls >= start) & (falls <= stop + pad)]
+    if not len(rise) or not len(fall):
+        raise MeasureError("pulse edges not found")
+    return fall[-1] - rise[0]
+
+
+def last_pulse(grid, env, after, end_margin=2e-9):
+    """Region of the last complete pulse that starts after a time and ends clear of the record's end."""
+    regions = [region for region in pulse_regions(grid, env, stop=grid[-1] - end_margin)
+               if region[0] > after]
+    if not regions:
+        raise MeasureError(f"no complete pulse after {after:.3g} s")
+    return regions[-1]
+
+
+def pulse_figures(time, vdiff, carrier_hz, gap=15e-9, guard=3e-9):
+    """Width, differential peak-to-peak and gap leakage of the last complete pulse.
+
+    Leakage compares the pulse's peak (half its peak-to-peak) with the largest
+    carrier envelope over gap seconds before it, ending guard seconds before
+    its edge. The gap is band-limited around the carrier, so baseband settling
+    there does not count as leakage.
+    """
+    grid, env = envelope(time, vdiff, carrier_hz)
+    region = last_pulse(grid, env, after=time[0] + gap + guard)
+    start, stop = region
+
+    width = half_envelope_width(grid, env, region)
+    pad = stop - start
+    _, pulse = window(time, vdiff, start - pad, stop + pad)
+    peak_to_peak = pulse.max() - pulse.min()
+
+    _, gap_env = window(grid, env, start - guard - gap, start - guard)
+    leakage = 20.0 * math.log10(0.5 * peak_to_peak / max(gap_env.max(), 1e-12))
+    return {"width": width, "peak_to_peak": peak_to_peak, "leakage_db": leakage}
+
+
+def divide_ratio(time, tank, square, threshold):
+    """Carrier cycles in the last full period of the divided square wave."""
+    edges = crossings(time, square, threshold, "rise")
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} rising edges of the divided output, need two")
+    start, stop = edges[-2], edges[-1]
+    return carrier_frequency(time, tank, start, stop) * (stop - start)
+
+
+def square_frequency(time, square, threshold):
+    """Frequency of a square wave from its last two rising edges."""
+    edges = crossings(time, square, threshold, "rise")
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} rising edges, need two")
+    return 1.0 / (edges[-1] - edges[-2])
+
+
+def average_power(time, supply_voltage, supply_current, start, stop):
+    """Mean of v*i between start and stop; current into the circuit is positive."""
+    t, power = window(time, supply_voltage * supply_current, start, stop)
+    return np.trapezoid(power, t) / (t[-1] - t[0])
+
+
+def startup_time(time, tank, enable_time, settle=10e-9, tolerance=0.01):
+    """Time from enable until the tank first reaches 90% of its final amplitude.
+
+    The final amplitude is the mean over the last settle seconds, and its two
+    halves must agree within tolerance, else the record is too short to tell.
+    """
+    peak_times, peaks = cycle_peaks(time, tank)
+    end = time[-1]
+    tail = peak_times >= end - settle
+    early = tail & (peak_times < end - settle / 2)
+    late = tail & (peak_times >= end - settle / 2)
+    if np.count_nonzero(early) < 4 or np.count_nonzero(late) < 4:
+        raise MeasureError("too few cycles to take the final amplitude")
+    final = peaks[tail].mean()
+    drift = abs(peaks[late].mean() - peaks[early].mean()) / final
+    if drift > tolerance:
+        raise MeasureError(f"amplitude still moving by {100 * drift:.2f}% over the last {settle:.3g} s")
+    level = 0.9 * final
+    reached = np.nonzero((peak_times > enable_time) & (peaks >= level))[0]
+    if not len(reached) or reached[0] == 0:
+        raise MeasureError("never reached 90% of the final amplitude")
+
+    # Interpolate between the half-cycle peaks on either side of the 90% level
+    index = reached[0]
+    t0, t1 = peak_times[index - 1], peak_times[index]
+    p0, p1 = peaks[index - 1], peaks[index]
+    crossing = t0 + (level - p0) * (t1 - t0) / (p1 - p0) if p1 > p0 else t1
+    return max(crossing, enable_time) - enable_time, final, drift

@@ -1,0 +1,147 @@
+"""Trim testbench: two readings at 1.2 V and 27 C, the trim program, then the macro at its corner.
+
+signoff runs it once for each corner and mismatch sample, in the project root:
+    python3 -m quietpulse.trimbench
+Every deck includes the same header, cells and top level in the same order and sets
+the codes by parameter only, so each sees the same mismatch draw.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, trim
+from .measure import MeasureError
+from .trim import TrimError
+from .waveform import WaveformError, column, read_table
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+READINGS = ((2, 1), (13, 6))  # (carrier code, width code) of each reading
+READING_STOP = 64e-9
+FINAL_STOP = 60e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def trim_header(header):
+    """The corner's header with the trim supply and temperature."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {TRIM_TEMP}", header)
+    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={TRIM_VDD}", text)
+    if temps != 1 or vdds != 1:
+        raise BenchError(f"header has {temps} .temp and {vdds} vdd lines, expected one each")
+    return text
+
+
+def deck(header, netlist, root, ft, wt, stop, name):
+    return f"""quietpulse trim testbench, {name}
+{header}
+.include {netlist}
+.include {root}/cells/quietpulse.spice
+.param ft={ft} wt={wt}
+.include {root}/benches/harness.spice
+.options method=trap
+
+.control
+set num_threads=1
+save v(xdut.tp) v(xdut.tn) v(divout) v(outp) v(outn)
+tran 1p {stop:.3g} 0 4p
+let tank = v(xdut.tp) - v(xdut.tn)
+let out = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt tank out divout
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    table = folder / f"{name}.txt"
+    if table.exists():
+        table.unlink()
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}); see {name}.log")
+    return read_table(table)
+
+
+def reading(table, vdd):
+    """DIVOUT frequency and pulse width of one reading transient.
+
+    The first DIVOUT edge can come from the divider's release rather than a full
+    count, so the period is taken between falling edges and the pulse after the
+    first of them.
+    """
+    time, divout = table["time"], column(table, "divout")
+    falls = measure.crossings(time, divout, vdd / 2, "fall")
+    if len(falls) < 2:
+        raise MeasureError(f"{len(falls)} falling DIVOUT edges, need two")
+    frequency = 1.0 / (falls[-1] - falls[-2])
+
+    grid, env = measure.envelope(time, column(table, "out"), trim.DIVIDE_RATIO * frequency)
+    return frequency, measure.half_envelope_width(grid, env, measure.last_pulse(grid, env, after=falls[0]))
+
+
+def run(environment, root):
+    folder = Path(environment["SIGNOFF_DIR"])
+    header = Path(environment["SIGNOFF_HEADER"]).read_text()
+    netlist = environment["SIGNOFF_NETLIST"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    figures = {}
+
+    divout_readings, width_readings = [], []
+    for ft, wt in READINGS:
+        name = f"reading_ft{ft}_wt{wt}"
+        table = simulate(folder, name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name))
+        divout, width = reading(table, TRIM_VDD)
+        divout_readings.append((ft, divout))
+        width_readings.append((wt, width))
+        figures[f"divout_ft{ft}_mhz"] = divout / 1e6
+        figures[f"width_wt{wt}_ns"] = width * 1e9
+
+    ft_code = trim.frequency_code(divout_readings)
+    wt_code = trim.width_code(width_readings)
+    fit = trim.frequency_fit(divout_readings)
+    figures["ft_code"] = ft_code
+    figures["wt_code"] = wt_code
+    figures["ft_residual_pct"] = 100 * (trim.carrier_at(fit, ft_code) / trim.CARRIER_TARGET_HZ - 1)
+
+    name = f"final_ft{ft_code}_wt{wt_code}"
+    table = simulate(folder, name, deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name))
+    time, tank = table["time"], column(table, "tank")
+    carrier = measure.carrier_frequency(time, tank, 20e-9, time[-1])
+    pulse = measure.pulse_figures(time, column(table, "out"), carrier)
+    figures["carrier_ghz"] = carrier / 1e9
+    figures["width_ns"] = pulse["width"] * 1e9
+    figures["out_mvpp"] = pulse["peak_to_peak"] * 1e3
+    figures["leakage_db"] = pulse["leakage_db"]
+    return figures
+
+
+def main():
+    root = Path.cwd().resolve()
+    try:
+        figures = run(os.environ, root)
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (BenchError, MeasureError, TrimError, WaveformError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quietpulse import post, trimbench
+from quietpulse.trimbench import BenchError
+
+from signals import STEP, divided, growing_tank
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_trim_header_sets_trim_conditions():
+    text = trimbench.trim_header((CASES / "header_ss_cold.spice").read_text())
+    assert ".temp 27\n" in text
+    assert ".param vdd=1.2\n" in text
+    assert "-40" not in text and "1.08" not in text
+    assert "mos_ss" in text and "cap_wcs" in text
+
+
+def test_trim_header_without_temperature_fails():
+    with pytest.raises(BenchError):
+        trimbench.trim_header((CASES / "header_no_temp.spice").read_text())
+
+
+def test_deck_sets_codes_by_parameter_only():
+    first = trimbench.deck("* header", "/run/cells.spice", "/project", 2, 1, 64e-9, "reading")
+    second = trimbench.deck("* header", "/run/cells.spice", "/project", 13, 6, 64e-9, "reading")
+    changed = [pair for pair in zip(first.splitlines(), second.splitlines()) if pair[0] != pair[1]]
+    assert changed == [(".param ft=2 wt=1", ".param ft=13 wt=6")]
+
+
+def test_chain_figures():
+    time = np.arange(0, 100e-9, STEP)
+    table = {
+        "time": time,
+        "tank": np.sin(2 * np.pi * 4.0e9 * time),
+        "divout": divided(time, 4.0e9, 128),
+        "supply": np.full_like(time, 1.2),
+        "isupply": np.full_like(time, 0.025),
+    }
+    figures = post.chain_figures(table, 1.2)
+    assert figures["divide_ratio"] == pytest.approx(128, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["divout_mhz"] == pytest.approx(31.25, rel=1e-3)
+
+
+def test_vco_figures():
+    time, tank = growing_tank(tau=0.5e-9, delay=2e-9)
+    itail = 0.010 * np.clip(time / 0.4e-9, 0, 1)
+    figures = post.vco_figures({"time": time, "tank": tank, "itail": itail})
+    assert figures["startup_ns"] == pytest.approx(2 + 0.5 * np.log(9), abs=0.03)
+    assert figures["itail_ma"] == pytest.approx(10.0, rel=1e-3)
+    # one-cycle average of a 0.4 ns ramp: 1 - (0.525 ns - t)^2 / (2 * 0.4 ns * 0.25 ns) = 0.9
+    assert figures["tail90_ns"] == pytest.approx(0.525 - 0.02 ** 0.5, abs=0.01)
+    assert figures["freq_ghz"] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_post_without_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["chain"]) == 1
+    assert "=" not in capsys.readouterr().out
