@@ -2,12 +2,15 @@
 .subckt driver vdd vss en rfp rfn vbdrv nbias outp outn
 
 * gate coupling and bias
+* 1.5 pF is ten times the pair's gate, so the quad output is not divided down.
 xcdp rfp gatep cap_cmim w=32u l=32u
 xcdn rfn gaten cap_cmim w=32u l=32u
 xrdp gatep vbdrv vss rsil w=0.5u l=300u
 xrdn gaten vbdrv vss rsil w=0.5u l=300u
 
 * pair and loads
+* The pair is wide enough to steer most of the tail with 0.2 V on its gates.
+* 60 ohm rsil loads, 27 ohm a side with the 100 ohm load.
 xpp outn gatep common vss sg13_lv_nmos w=96u l=0.13u ng=24
 xpn outp gaten common vss sg13_lv_nmos w=96u l=0.13u ng=24
 xlp vdd outp vss rsil w=4u l=33u

@@ -47,8 +47,10 @@ xbias_2p clock2_p vbclk vss rsil w=0.5u l=175u
 xbias_2n clock2_n vbclk vss rsil w=0.5u l=175u
 
 * second divider, master latch
-* Two thirds of the first divider, with the same clock pair current density
-* so one vbclk serves both. The wider clock pair switches on a smaller swing.
+* Tails are 10 units, so the stack keeps about 0.25 V under the clock pair at
+* ss_hot. With 16 units the tails sat in triode there, the clock pair could
+* not turn its off side fully off, and the master lost its state in hold
+* while EN had nbias about 50 mV high.
 xload_2mp vdd m2_p vss rsil w=1u l=103u
 xload_2mn vdd m2_n vss rsil w=1u l=99u
 xtrack_2mp m2_n s2_n track_2m vss sg13_lv_nmos w=16u l=0.13u ng=4
@@ -58,7 +60,7 @@ xhold_2mn m2_n m2_p hold_2m vss sg13_lv_nmos w=14u l=0.13u ng=4
 xclock_2mt track_2m clock2_p common_2m vss sg13_lv_nmos w=18u l=0.13u ng=6
 xclock_2mh hold_2m clock2_n common_2m vss sg13_lv_nmos w=18u l=0.13u ng=6
 xswitch_2m common_2m en tail_2m vss sg13_lv_nmos w=32u l=0.13u ng=8
-xtail_2m tail_2m nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+xtail_2m tail_2m nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 
 * second divider, slave latch
 xload_2sp vdd s2_p vss rsil w=1u l=99u
@@ -70,29 +72,24 @@ xhold_2sn s2_n s2_p hold_2s vss sg13_lv_nmos w=14u l=0.13u ng=4
 xclock_2st track_2s clock2_n common_2s vss sg13_lv_nmos w=18u l=0.13u ng=6
 xclock_2sh hold_2s clock2_p common_2s vss sg13_lv_nmos w=18u l=0.13u ng=6
 xswitch_2s common_2s en tail_2s vss sg13_lv_nmos w=32u l=0.13u ng=8
-xtail_2s tail_2s nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+xtail_2s tail_2s nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 
-* CML to CMOS, self-biased inverters
-* The feedback is a long transmission gate used as a pseudo-resistor of a
-* few hundred kohm, because an rsil of that value would be far too large.
-xcouple_3p s2_p sense_p cap_cmim w=6u l=6u
-xsense_pn amp_p sense_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsense_pp amp_p sense_p vdd vdd sg13_lv_pmos w=1u l=0.13u
-xfeed_pn amp_p vdd sense_p vss sg13_lv_nmos w=0.15u l=2u
-xfeed_pp amp_p vss sense_p vdd sg13_lv_pmos w=0.15u l=2u
-
-* matched dummy on the other side
-xcouple_3n s2_n sense_n cap_cmim w=6u l=6u
-xsense_nn amp_n sense_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsense_np amp_n sense_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xfeed_nn amp_n vdd sense_n vss sg13_lv_nmos w=0.15u l=2u
-xfeed_np amp_n vss sense_n vdd sg13_lv_pmos w=0.15u l=2u
-xdummy_n dummy amp_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdummy_p dummy amp_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+* CML to CMOS
+* The converter is DC-coupled. An AC-coupled input starts far from its trip
+* point when EN rises and the CML outputs drop from VDD to their common mode,
+* and it cannot toggle until its bias has recovered. The 4-unit tail (about
+* 0.2 mA) slews the restoring inverter's gate in a few tens of ps, and the
+* narrow pair adds little load to the second divider.
+xsense_p amp_mirror s2_n sense_common vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsense_n amp s2_p sense_common vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmirror_d amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmirror_o amp amp_mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xswitch_3 sense_common en sense_tail vss sg13_lv_nmos w=4u l=0.13u ng=1
+xtail_3 sense_tail nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 
 * restore, gate with EN, drive ck
-xrestore_n full amp_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrestore_p full amp_p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrestore_n full amp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrestore_p full amp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xgate_n1 gated full gate_mid vss sg13_lv_nmos w=1u l=0.13u
 xgate_n2 gate_mid en vss vss sg13_lv_nmos w=1u l=0.13u
 xgate_p1 gated full vdd vdd sg13_lv_pmos w=1u l=0.13u

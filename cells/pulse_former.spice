@@ -28,32 +28,33 @@ xbiasc starve vss cap_cmim w=30u l=30u
 * delay chain
 * Each section is a pull-down starved to 100 uA from nbias, a MIM load and a
 * plain inverter, so only the rising edge of sq is slowed and the chain resets
-* fast while sq is low.
+* fast while sq is low. The 3.6 um MIMs put 1.0 ns between codes 2 and 4 at tt
+* in the whole macro, with code 0 below it at ss and code 7 above it at ff.
 xd1p ramp1 sqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd1n ramp1 sqb foot1 vss sg13_lv_nmos w=1u l=0.13u
 xd1s foot1 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd1c ramp1 vss cap_cmim w=2.77u l=2.77u
+xd1c ramp1 vss cap_cmim w=3.6u l=3.6u
 xd1ip stage1 ramp1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd1in stage1 ramp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 xd2p ramp2 stage1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd2n ramp2 stage1 foot2 vss sg13_lv_nmos w=1u l=0.13u
 xd2s foot2 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd2c ramp2 vss cap_cmim w=2.77u l=2.77u
+xd2c ramp2 vss cap_cmim w=3.6u l=3.6u
 xd2ip stage2 ramp2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd2in stage2 ramp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 xd3p ramp3 stage2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd3n ramp3 stage2 foot3 vss sg13_lv_nmos w=1u l=0.13u
 xd3s foot3 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd3c ramp3 vss cap_cmim w=2.77u l=2.77u
+xd3c ramp3 vss cap_cmim w=3.6u l=3.6u
 xd3ip stage3 ramp3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd3in stage3 ramp3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 xd4p ramp4 stage3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd4n ramp4 stage3 foot4 vss sg13_lv_nmos w=1u l=0.13u
 xd4s foot4 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd4c ramp4 vss cap_cmim w=2.77u l=2.77u
+xd4c ramp4 vss cap_cmim w=3.6u l=3.6u
 xd4ip stage4 ramp4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd4in stage4 ramp4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -64,11 +65,11 @@ xdon delayn stage4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * PMOS switches, because the ramps fall from VDD and an NMOS would only
 * connect its cap after the first threshold of the fall.
 xb0s ramp1 wt0n bit0 vdd sg13_lv_pmos w=2u l=0.13u
-xb0c bit0 vss cap_cmim w=2.61u l=2.61u
+xb0c bit0 vss cap_cmim w=2.91u l=2.91u
 xb1s ramp2 wt1n bit1 vdd sg13_lv_pmos w=2u l=0.13u
-xb1c bit1 vss cap_cmim w=4.16u l=4.16u
+xb1c bit1 vss cap_cmim w=4.63u l=4.63u
 xb2s ramp3 wt2n bit2 vdd sg13_lv_pmos w=4u l=0.13u
-xb2c bit2 vss cap_cmim w=5.72u l=5.72u
+xb2c bit2 vss cap_cmim w=6.37u l=6.37u
 
 * pulse gate, nand3 and three inverters
 xpap nandp sqb vdd vdd sg13_lv_pmos w=1u l=0.13u

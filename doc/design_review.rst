@@ -38,8 +38,9 @@ changed the plan, and no limit of the specification was eased.
      - IBIAS and every reference stay on. EN closes an NMOS switch in series
        with each tail drain (30 mV at full current), so the tails settle
        within about 0.3 ns and the kick survives. Mirrors are long enough for
-       15% tail accuracy. The vco bench runs 50 ns and takes the final
-       amplitude as the mean of the last 10 ns, which must move less than 1%.
+       15% tail accuracy. The vco bench runs 50 ns (80 ns since R7) and
+       takes the final amplitude as the mean of the last 10 ns, which must
+       move less than 1%.
      - vco.startup_ns at every corner, with the tail current's 90% time
        (tail90_ns) printed beside it.
    * - R3
@@ -77,7 +78,7 @@ changed the plan, and no limit of the specification was eased.
        timed and recorded, and each bench's time budget follows from it.
        Reading transients are about 60 ns. The circuit fault that does not
        involve the model is aimed at the chain bench.
-     - The timing in doc/simulation_time.rst and the recorded time of the
+     - The times recorded under Simulation time, and the time of the
        whole CI run.
    * - R6
      - The Rp budget left out the pair's output conductance, so Rp is 135 to
@@ -88,6 +89,77 @@ changed the plan, and no limit of the specification was eased.
        pair needs at least 43 mS per device.
      - vco.startup_ns and the vco bench's amplitude (amp_v) at ss_hot and
        ss_cold.
+
+Review of the nbias change
+--------------------------
+
+The first whole-macro run showed a fault that the plan review had not found.
+When EN closes the tail switches, every tail leaves triode and gives about a
+third of its channel charge to nbias. With about 14 pF of tail gate on the
+one-unit IBIAS diode, nbias rose by 72 mV at tt within 1 ns of EN and was
+still 8 mV high 39 ns later (scratch run of the vco deck with nbias saved).
+The VCO amplitude at ss_hot fell from 1.23 V to 1.06 V peak differential over
+the first 60 ns (trim bench, final run at ss_hot).
+
+We proposed to regenerate nbias from a ten-unit diode fed ten times IBIAS
+through a PMOS mirror. One independent reader reviewed that change against the
+specification alone, with operating-point and mismatch runs of the kit's
+devices, and reported the faults below. The change was not made, and the plan
+stands as it was. The kick stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R7
+     - nbias kick at enable, as above. Tails are more than 15% off for the
+       first 20 ns after EN, and the vco bench's final amplitude still moves
+       by 0.9% over 40 to 50 ns at tt, close to the 1% that the bench accepts.
+     - high
+     - Open. The candidate fixes are current steering of every tail while EN
+       is low (no charge is released, but the tails draw full current while
+       disabled) and a low-impedance nbias whose DC value is still the unit
+       diode's. Both change the plan and need their own review.
+     - vco.amp_drift_pct and vco.startup_ns at every corner; the trim bench
+       at ss_hot. Because of this kick the vco bench runs 80 ns rather than
+       50 ns: at 50 ns its final amplitude still moved by 1.27% (ss_cold) and
+       1.21% (ff_hot) over the last 10 ns, and the bench gives no figure
+       while it moves by more than 1%.
+   * - R8
+     - The ten-unit multiplier's ratio moves with supply and process, because
+       the unit mirror's drain sits at VDD minus a PMOS gate voltage and the
+       PMOS output's drain at nbias. It is 0.93 at ss, 1.08 V, -40 C and 1.14
+       at ff, 1.32 V, so the VCO tail would reach 0.82 and 1.22 of nominal.
+       Our own sweeps of longer and narrower mirror devices left nbias 8 to
+       19 mV off the unit diode's voltage at tt and ff.
+     - high
+     - The multiplier was dropped (R7 stays open).
+     - Operating-point sweeps of the multiplier at the five corners.
+   * - R9
+     - Mismatch of the multiplier. A 200-unit tail on the new nbias has a
+       sigma of 3.6% in 60 samples at tt, against 2.3% on the unit diode.
+     - medium
+     - Dropped with the multiplier. Any later nbias buffer must use a larger
+       unit pair than the tails' own geometry.
+     - Mismatch samples of the bias cell when it changes.
+   * - R10
+     - Width trim arithmetic. With the first cut's spread of about 0.8 (ff)
+       to 1.15 (ss) times the tt width at 1.2 V and 27 C, covering code 0 at
+       0.95 ns or less at ss and code 7 at 1.05 ns or more at ff needs a tt
+       step of at least 0.0695 ns, which is 0.080 ns at ss, so half a step is
+       4.0% rather than 3% and the step limit of 0.06 ns cannot hold with
+       8 codes.
+     - medium
+     - Accepted as a budget change: steps of at most 0.08 ns at ss, half a
+       step budgeted at 4%, so the width budget sums to 17% against the
+       specification's 25%.
+     - trim.width_ns at every corner, with the readings and the chosen width
+       code printed beside it.
 
 Runs that exist now
 -------------------

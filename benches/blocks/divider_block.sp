@@ -28,6 +28,14 @@ vreference vdd_ref vdd_ref_in 0
 ibias 0 nbias 50u
 rbias nbias 0 1Meg
 xdiode nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+
+* nbias kick at EN
+* In the macro every tail leaves triode when its switch closes, and the
+* released channel charge lifts nbias by about 70 mV. We copy that with the
+* macro's tail gate load and 1 pC pushed in as EN rises.
+cgates nbias 0 13p
+vkick kick_source 0 pwl(0 0 1n 0 1.05n 1)
+ckick kick_source nbias 1p
 xref vdd_ref_in 0 nbias vbclk ref_vbclk
 
 * enable
@@ -51,7 +59,7 @@ xsq_load sq 0 cparasitic c=20f
 .options method=trap
 .control
 set num_threads=1
-save v(tp) v(tn) v(tp_source) v(tn_source) v(ck) v(sq) v(vbclk) i(vpre) i(vdivider) i(vreference)
+save v(tp) v(tn) v(tp_source) v(tn_source) v(ck) v(sq) v(divout) v(nbias) v(vbclk) i(vpre) i(vdivider) i(vreference)
 
 * nominal tank
 tran 4p 150n 0 4p
@@ -61,6 +69,11 @@ let tank_period = (tank_last - tank_first)/400
 meas tran sq_first when v(sq)=0.6 rise=2
 meas tran sq_last when v(sq)=0.6 rise=4
 let divide_ratio = (sq_last - sq_first)/2/tank_period
+meas tran divout_fall when v(divout)=0.6 fall=1
+let first_fall_ns = (divout_fall - 1n)*1e9
+meas tran nbias_peak max v(nbias) from=1n to=5n
+meas tran nbias_end avg v(nbias) from=140n to=150n
+let nbias_kick_mv = (nbias_peak - nbias_end)*1e3
 meas tran ck_first when v(ck)=0.6 rise=40
 meas tran ck_last when v(ck)=0.6 rise=140
 let ck_ghz = 100/(ck_last - ck_first)/1e9
@@ -93,6 +106,8 @@ let tank_r_kohm = square_avg/power_avg/1e3
 let tank_c_ff = reactive_avg/((2*pi/tank_period)^2*square_avg)*1e15
 
 echo "divide_ratio = $&divide_ratio"
+echo "first_fall_ns = $&first_fall_ns"
+echo "nbias_kick_mv = $&nbias_kick_mv"
 echo "ck_ghz = $&ck_ghz"
 echo "ck_duty = $&ck_duty"
 echo "ivdd_ma = $&ivdd_ma"
