@@ -164,6 +164,11 @@ stands as it was. The kick stays open in signoff/pending.
 Runs that exist now
 -------------------
 
-The vco, chain and trim benches run in CI under ``signoff run`` at every
-corner of the locked limits. The block benches in benches/blocks.toml are run
-by hand while designing (``make blocks``) and are not part of CI.
+The vco, chain and trim benches run in CI under ``signoff run`` at the five
+corners of the locked limits, and the trim bench also at 10 mismatch samples
+at tt. The block benches in benches/blocks.toml (vco_block, divider_block and
+output_block) are run by hand while designing and are not part of CI. Still to
+come are the runs at the crossings of the specification's ranges (slow process
+with low supply and cold, fast process with low supply and hot, resistors and
+capacitors against transistors), the model and its comparison with the
+transistors, and everything on the drawn VCO core.
