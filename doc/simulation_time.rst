@@ -23,9 +23,13 @@ other simulations ran beside them.
      - 5 min 48 s
    * - ``signoff run signoff/quietpulse.toml``, whole
      - 5 corners, 10 mismatch samples, 1 fault
-     - 23 min 48 s (142 min of CPU time)
+     - 20 to 24 min (139 to 142 min of CPU time)
+   * - ``.ci/run`` on a fresh clone, whole
+     - the same, after pytest
+     - 25 min
 
-So one 100 ns run of the whole macro costs about 3 minutes, three times the
+The vco bench has since grown to 80 ns, about 2.8 minutes at the same rate.
+One 100 ns run of the whole macro costs about 3 minutes, three times the
 estimate in the plan. The benches' time limits in signoff/quietpulse.toml are
 about five times these runs (vco 10, chain 15 and trim 30 minutes). A whole
 sign-off run needs about 142 minutes of CPU time, which is about 75 minutes on
