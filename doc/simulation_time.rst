@@ -31,6 +31,6 @@ other simulations ran beside them.
 The vco bench has since grown to 80 ns, about 2.8 minutes at the same rate.
 One 100 ns run of the whole macro costs about 3 minutes, three times the
 estimate in the plan. The benches' time limits in signoff/quietpulse.toml are
-about five times these runs (vco 10, chain 15 and trim 30 minutes). A whole
+three to five times these runs (vco 10, chain 15 and trim 30 minutes). A whole
 sign-off run needs about 142 minutes of CPU time, which is about 75 minutes on
 a 2-core machine, inside CI's 120 minutes.
