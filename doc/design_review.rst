@@ -157,7 +157,9 @@ stands as it was. The kick stays open in signoff/pending.
      - medium
      - Accepted as a budget change: steps of at most 0.08 ns at ss, half a
        step budgeted at 4%, so the width budget sums to 17% against the
-       specification's 25%.
+       specification's 25%. The current cut does not meet it yet. Its step is
+       0.088 ns at ss (4.4% half step), and its drift from the trim point to
+       ss, 1.08 V and -40 C is +19% against 10%.
      - trim.width_ns at every corner, with the readings and the chosen width
        code printed beside it.
 

@@ -8,6 +8,8 @@ read at half of the analytic envelope by the trim bench, the same chain gave
 ff corners (the trim needed code 11 there) and at one mismatch sample at tt.
 
 Fix: the ramp MIMs went from 2.77 um to 3.6 um square and the three binary
-width MIMs grew by 24% in area. At ff, -40 C the trim then reads 0.79 ns at
-code 1 and 1.03 ns at code 6 and picks code 5 (trim bench, schematic, with
-3.77 um ramps), and the steps are about 0.05 ns at ff and 0.08 ns at ss.
+width MIMs grew by 24% in area. In the whole sign-off run (trim bench,
+schematic) the readings at 1.2 V and 27 C are 0.85 and 1.23 ns at codes 1 and
+6 for tt process, 0.74 and 1.01 ns for ff and 1.03 and 1.46 ns for ss, and the
+trim picks codes 3, 6 and 1. The steps are about 0.05 ns at ff and 0.088 ns
+at ss, which is over the 0.08 ns of design review R10.
