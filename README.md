@@ -66,7 +66,7 @@ ranges and the bi-phase input.
   its final amplitude is taken after this.
 - The width drifts by up to +19% from its trim point at ss, 1.08 V and -40 C,
   against the 10% budgeted for drift, which leaves 1.220 ns against the
-  1.25 ns limit.
+  1.25 ns limit. The width step at ss is 0.088 ns, over the 0.08 ns budget.
 - The VCO tank carries two 290 ohm rsil that limit its swing to about 0.5 V a
   side at tt, so part of the 10 mA tail is spent in them.
 - Each CML divider has one master load drawn 4% long on purpose. The
