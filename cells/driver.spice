@@ -2,7 +2,8 @@
 .subckt driver vdd vss en rfp rfn vbdrv nbias outp outn
 
 * gate coupling and bias
-* 1.5 pF is ten times the pair's gate, so the quad output is not divided down.
+* 1.5 pF is about eight times the pair's gate, so the quad output is not
+* divided down much.
 xcdp rfp gatep cap_cmim w=32u l=32u
 xcdn rfn gaten cap_cmim w=32u l=32u
 xrdp gatep vbdrv vss rsil w=0.5u l=300u

@@ -97,9 +97,10 @@ The first whole-macro run showed a fault that the plan review had not found.
 When EN closes the tail switches, every tail leaves triode and gives about a
 third of its channel charge to nbias. With about 14 pF of tail gate on the
 one-unit IBIAS diode, nbias rose by 72 mV at tt within 1 ns of EN and was
-still 8 mV high 39 ns later (scratch run of the vco deck with nbias saved).
+still 8 mV high 39 ns later (scratch run of the vco deck with nbias saved,
+schematic).
 The VCO amplitude at ss_hot fell from 1.23 V to 1.06 V peak differential over
-the first 60 ns (trim bench, final run at ss_hot).
+the first 60 ns (trim bench, final run at ss_hot, schematic).
 
 We proposed to regenerate nbias from a ten-unit diode fed ten times IBIAS
 through a PMOS mirror. One independent reader reviewed that change against the

@@ -1,7 +1,8 @@
 Second CML divider sat balanced
 ===============================
 
-In the first prescaler bench the second divide-by-2 never toggled at tt. The
+In the first divider_block run (schematic, tt) the second divide-by-2 never
+toggled. The
 simulator's devices make no noise and the divider is exactly symmetric, so
 both latches stayed at their balanced point while the clock ran.
 

@@ -1,7 +1,8 @@
 Prescaler lost its count after enable at ss_hot
 ===============================================
 
-In the first whole-macro runs the divider miscounted for about 25 ns after EN
+In the first whole-macro runs (chain and trim benches at ss_hot, schematic)
+the divider miscounted for about 25 ns after EN
 at ss_hot. DIVOUT fell first at 46.9 ns instead of near 23 ns, so the trim
 bench found no complete pulse to read there.
 
@@ -15,7 +16,7 @@ input to settle back to the trip point.
 
 Fix: the second divider's tails went down to 10 units, which leaves about
 0.25 V under its clock pair at ss_hot, and the converter is now DC-coupled (an
-NMOS pair with a PMOS mirror load on a 4-unit tail). In the chain bench DIVOUT
-now falls first at 18.1 to 20.5 ns over the five corners, and the
+NMOS pair with a PMOS mirror load on a 4-unit tail). In the chain bench (schematic)
+DIVOUT now falls first at 18.1 to 20.5 ns over the five corners, and the
 divider_block bench counts through a 66 mV nbias kick. The kick itself is
 still open (design review R7).

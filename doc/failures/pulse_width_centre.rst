@@ -3,7 +3,8 @@ Pulse width centred too short
 
 The pulse former was sized in its block bench, where the width was read from
 a running maximum of the output over half a carrier period. In the whole macro,
-read at half of the analytic envelope by the trim bench, the same chain gave
+read at half of the analytic envelope by the trim bench (schematic), the same
+chain gave
 0.65 ns at code 1 and 0.93 ns at code 6 at tt, so the width code ran out at the
 ff corners (the trim needed code 11 there) and at one mismatch sample at tt.
 

@@ -64,11 +64,19 @@ ranges and the bi-phase input.
   review R7). Tail currents, and with them the first pulses after enable, are
   off by more than 15% for the first 20 ns. The vco bench runs 80 ns so that
   its final amplitude is taken after this.
-- The width drifts by up to +19% from its trim point at ss, 1.08 V and -40 C,
-  against the 10% budgeted for drift, which leaves 1.220 ns against the
-  1.25 ns limit. The width step at ss is 0.088 ns, over the 0.08 ns budget.
+- The driver gates see 0.195 V peak differential at ss_cold against the
+  0.25 V aimed for, and the 160-unit driver tail carries about 7.2 mA rather
+  than 8 mA (output_block bench, schematic). The output still meets its row.
+- The first CML divider's tails keep only about 0.12 V at ss_hot (chain run
+  with the prescaler's nodes saved, schematic). It counts, but its margin was
+  not measured.
+- In the trim bench the width drifts by up to +19% from its trim point at ss,
+  1.08 V and -40 C, against the 10% budgeted for drift, which leaves 1.220 ns
+  against the 1.25 ns limit. The width step at ss is 0.088 ns, over the
+  0.08 ns budget.
 - The VCO tank carries two 290 ohm rsil that limit its swing to about 0.5 V a
-  side at tt, so part of the 10 mA tail is spent in them.
+  side at tt (vco_block bench, schematic), so part of the 10 mA tail is spent
+  in them.
 - Each CML divider has one master load drawn 4% long on purpose. The
   simulator's devices are silent, and a perfectly symmetric divider can sit at
   its balanced point and never toggle.
