@@ -3,22 +3,43 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim
+CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
-.PHONY: all chain blocks pytest signoff test clean
+.PHONY: all requirements chain blocks crossings pytest signoff test clean
 
 all: chain
 
+# the Python packages that the measurements and trim program import
+requirements:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # whole macro at typical, printing its figures
-chain:
+chain: requirements
 	signoff sim signoff/quietpulse.toml chain --corner tt
 
 # block benches used while designing
-blocks:
+blocks: requirements
+	signoff sim benches/blocks.toml bias_loop --corner tt
 	signoff sim benches/blocks.toml vco_block --corner tt
 	signoff sim benches/blocks.toml divider_block --corner tt
 	signoff sim benches/blocks.toml output_block --corner tt
 
-pytest:
+# each block's bench and the trim bench at the crossings of the ranges, outside CI;
+# the logs land in build/crossings/ and doc/crossings.rst records them
+crossings: requirements
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in $(BLOCK_BENCHES); do \
+			echo "== signoff sim benches/blocks.toml $$bench --corner $$corner"; \
+			signoff sim benches/blocks.toml $$bench --corner $$corner \
+				> build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "exit $$?"; \
+			grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
+
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
 signoff:

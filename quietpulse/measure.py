@@ -122,6 +122,23 @@ def last_pulse(grid, env, after, end_margin=2e-9):
     return regions[-1]
 
 
+def first_pulse(time, vdiff, carrier_hz, end_margin=2e-9):
+    """Start, width and differential peak-to-peak of the first complete pulse.
+
+    Pulses are found at a quarter of the record's peak, because the first one
+    can be weaker than the later ones, and each width is taken at half of its own peak.
+    """
+    grid, env = envelope(time, vdiff, carrier_hz)
+    regions = pulse_regions(grid, env, fraction=0.25, stop=grid[-1] - end_margin)
+    if not regions:
+        raise MeasureError("no complete pulse")
+    start, stop = regions[0]
+    pad = stop - start
+    _, pulse = window(time, vdiff, start - pad, stop + pad)
+    return {"start": start, "width": half_envelope_width(grid, env, regions[0]),
+            "peak_to_peak": pulse.max() - pulse.min()}
+
+
 def pulse_figures(time, vdiff, carrier_hz, gap=15e-9, guard=3e-9):
     """Width, differential peak-to-peak and gap leakage of the last complete pulse.
 
@@ -141,7 +158,7 @@ def pulse_figures(time, vdiff, carrier_hz, gap=15e-9, guard=3e-9):
 
     _, gap_env = window(grid, env, start - guard - gap, start - guard)
     leakage = 20.0 * math.log10(0.5 * peak_to_peak / max(gap_env.max(), 1e-12))
-    return {"width": width, "peak_to_peak": peak_to_peak, "leakage_db": leakage}
+    return {"start": start, "width": width, "peak_to_peak": peak_to_peak, "leakage_db": leakage}
 
 
 def divide_ratio(time, tank, square, threshold):
@@ -195,3 +212,38 @@ def startup_time(time, tank, enable_time, settle=10e-9, tolerance=0.01):
     p0, p1 = peaks[index - 1], peaks[index]
     crossing = t0 + (level - p0) * (t1 - t0) / (p1 - p0) if p1 > p0 else t1
     return max(crossing, enable_time) - enable_time, final, drift
+
+
+def moving_average(time, value, span, step=RESAMPLE_STEP):
+    """Mean over the span before each point of a uniform grid."""
+    grid, samples = uniform(time, value, step)
+    count = max(1, int(round(span / step)))
+    if count > len(samples):
+        raise MeasureError(f"record shorter than the {span:.3g} s average")
+    sums = np.concatenate(([0.0], np.cumsum(samples)))
+    mean = (sums[count:] - sums[:-count]) / count
+    return grid[count - 1:], mean
+
+
+def settle_time(grid, value, final, tolerance, exclude=()):
+    """Time after which value stays within tolerance of final, outside the excluded spans.
+
+    Returns grid[0] if it never leaves the band. A value that is still outside the
+    band at the end of the record has not settled.
+    """
+    outside = np.abs(value - final) > tolerance * abs(final)
+    for start, stop in exclude:
+        outside &= ~((grid >= start) & (grid <= stop))
+    index = np.nonzero(outside)[0]
+    if not len(index):
+        return grid[0]
+    if index[-1] == len(grid) - 1:
+        raise MeasureError("still outside the settling band at the end of the record")
+    return grid[index[-1] + 1]
+
+
+def overshoot(peaks, final):
+    """Largest peak above the final value, as a fraction of it (0 when none is above)."""
+    if not final > 0:
+        raise MeasureError("final value is not positive")
+    return max(0.0, peaks.max() / final - 1.0)

@@ -15,6 +15,10 @@ from .measure import MeasureError
 from .waveform import WaveformError, column, read_table, uniform
 
 
+SUPPLY_SPAN = 1e-9
+SUPPLY_TOLERANCE = 0.05
+
+
 def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -42,7 +46,29 @@ def vco_figures(table):
     if not final_tail > 0 or not len(reached):
         raise MeasureError("tail current never reached 90% of its final value")
 
+    # supply current over 1 ns, pulses and their baseband settling left out
+    supply_grid, supply = measure.moving_average(time, column(table, "isupply"), SUPPLY_SPAN)
+    ending = supply_grid >= time[-1] - 10e-9
+    pulses = pulse_spans(time, column(table, "out"))
+    quiet = ending.copy()
+    for start, stop in pulses:
+        quiet &= ~((supply_grid >= start) & (supply_grid <= stop))
+    if np.count_nonzero(quiet) < 100:
+        raise MeasureError("no quiet stretch in the last 10 ns to take the final supply current")
+    final_supply = supply[quiet].mean()
+    settle = measure.settle_time(supply_grid, supply, final_supply, SUPPLY_TOLERANCE, pulses)
+
+    peaks = measure.cycle_peaks(time, tank)[1]
+    nbias = column(table, "nbias")
+    reference = column(table, "reference")
+    at_end = time >= time[-1] - 10e-9
+
     return {
+        "settle_ns": settle * 1e9,
+        "overshoot_pct": 100 * measure.overshoot(peaks, final),
+        "supply_ma": final_supply * 1e3,
+        "nbias_peak_mv": 1e3 * (nbias - reference).max(),
+        "nbias_offset_mv": 1e3 * (nbias[at_end] - reference[at_end]).mean(),
         "startup_ns": startup * 1e9,
         "amp_v": final,
         "amp_drift_pct": drift * 100,
@@ -50,6 +76,27 @@ def vco_figures(table):
         "itail_ma": final_tail * 1e3,
         "tail90_ns": reached[0] * 1e9,
     }
+
+
+def pulse_spans(time, out, guard_before=1e-9, guard_after=3e-9):
+    """Spans around each output pulse, where the baseband path draws its burst.
+
+    A record with no pulse gives no span. The pulses are found on the output's
+    own envelope at a quarter of its peak.
+    """
+    grid, env = uniform(time, np.abs(out), 1e-12)
+    if not env.max() > 0:
+        return []
+    smooth = np.convolve(env, np.ones(250) / 250, mode="same")
+    level = 0.25 * smooth.max()
+    rises = measure.crossings(grid, smooth, level, "rise")
+    falls = measure.crossings(grid, smooth, level, "fall")
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        stop = later[0] if len(later) else grid[-1]
+        spans.append((rise - guard_before, stop + guard_after))
+    return spans
 
 
 def chain_figures(table, vdd):

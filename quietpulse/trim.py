@@ -6,6 +6,7 @@ code and two readings fix the line. The pulse width is linear in its code.
 
 import argparse
 import math
+import numbers
 import sys
 
 DIVIDE_RATIO = 128
@@ -23,19 +24,32 @@ class TrimError(ValueError):
     pass
 
 
+def _is_integer(value):
+    """Any integral type (a tester hands codes over as NumPy integers), but not a bool."""
+    return isinstance(value, numbers.Integral) and not _is_bool(value)
+
+
+def _is_number(value):
+    return isinstance(value, numbers.Real) and not _is_bool(value)
+
+
+def _is_bool(value):
+    return isinstance(value, bool) or type(value).__name__ == "bool_"
+
+
 def _two_readings(readings, codes, valid, what):
     pairs = list(readings.items()) if isinstance(readings, dict) else list(readings)
     if len(pairs) != 2:
         raise TrimError(f"{what}: need exactly two readings, got {len(pairs)}")
     checked = []
     for code, value in pairs:
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < codes:
+        if not _is_integer(code) or not 0 <= code < codes:
             raise TrimError(f"{what}: code {code!r} is not one of 0..{codes - 1}")
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if not _is_number(value):
             raise TrimError(f"{what}: reading {value!r} at code {code} is not a number")
         if not math.isfinite(value) or not valid[0] <= value <= valid[1]:
             raise TrimError(f"{what}: reading {value!r} at code {code} is outside {valid}")
-        checked.append((code, float(value)))
+        checked.append((int(code), float(value)))
     checked.sort()
     if checked[0][0] == checked[1][0]:
         raise TrimError(f"{what}: both readings are at code {checked[0][0]}")

@@ -21,7 +21,8 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 READINGS = ((2, 1), (13, 6))  # (carrier code, width code) of each reading
 READING_STOP = 64e-9
-FINAL_STOP = 60e-9
+FINAL_STOP = 72e-9
+CARRIER_SPAN = 8e-9
 
 
 class BenchError(RuntimeError):
@@ -118,13 +119,24 @@ def run(environment, root):
 
     name = f"final_ft{ft_code}_wt{wt_code}"
     table = simulate(folder, name, deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name))
-    time, tank = table["time"], column(table, "tank")
+    time, tank, out = table["time"], column(table, "tank"), column(table, "out")
     carrier = measure.carrier_frequency(time, tank, 20e-9, time[-1])
-    pulse = measure.pulse_figures(time, column(table, "out"), carrier)
+    pulse = measure.pulse_figures(time, out, carrier)
     figures["carrier_ghz"] = carrier / 1e9
     figures["width_ns"] = pulse["width"] * 1e9
     figures["out_mvpp"] = pulse["peak_to_peak"] * 1e3
     figures["leakage_db"] = pulse["leakage_db"]
+
+    # first pulse after EN beside the last one
+    first = measure.first_pulse(time, out, carrier)
+    first_carrier = measure.carrier_frequency(time, tank, first["start"] - CARRIER_SPAN, first["start"])
+    last_carrier = measure.carrier_frequency(time, tank, pulse["start"] - CARRIER_SPAN, pulse["start"])
+    figures["first_pulse_ns"] = first["start"] * 1e9
+    figures["first_width_ns"] = first["width"] * 1e9
+    figures["first_out_mvpp"] = first["peak_to_peak"] * 1e3
+    figures["first_carrier_ghz"] = first_carrier / 1e9
+    figures["last_pulse_ns"] = pulse["start"] * 1e9
+    figures["last_carrier_ghz"] = last_carrier / 1e9
     return figures
 
 

@@ -49,12 +49,30 @@ def test_chain_figures():
 def test_vco_figures():
     time, tank = growing_tank(tau=0.5e-9, delay=2e-9)
     itail = 0.010 * np.clip(time / 0.4e-9, 0, 1)
-    figures = post.vco_figures({"time": time, "tank": tank, "itail": itail})
+    isupply = 0.02 * (1 + 0.5 * np.exp(-time / 2e-9))
+    table = {"time": time, "tank": tank, "itail": itail, "isupply": isupply,
+             "out": np.zeros_like(time), "nbias": np.full_like(time, 0.472),
+             "reference": np.full_like(time, 0.470)}
+    figures = post.vco_figures(table)
     assert figures["startup_ns"] == pytest.approx(2 + 0.5 * np.log(9), abs=0.03)
     assert figures["itail_ma"] == pytest.approx(10.0, rel=1e-3)
     # one-cycle average of a 0.4 ns ramp: 1 - (0.525 ns - t)^2 / (2 * 0.4 ns * 0.25 ns) = 0.9
     assert figures["tail90_ns"] == pytest.approx(0.525 - 0.02 ** 0.5, abs=0.01)
     assert figures["freq_ghz"] == pytest.approx(4.0, rel=1e-4)
+    # 1 ns mean of 10 mA exp(-t/2 ns) is 10 mA (e^0.5 - 1) exp(-t/2 ns), 5% of 20 mA at 2 ns ln(0.6487/0.05)
+    assert figures["settle_ns"] == pytest.approx(2 * np.log(2 * (np.exp(0.5) - 1) / 0.1), abs=0.01)
+    assert figures["supply_ma"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["nbias_offset_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_vco_figures_overshoot():
+    time, tank = growing_tank(tau=0.5e-9, delay=2e-9)
+    tank = tank * (1 + 0.25 * np.exp(-((time - 6e-9) / 2e-9) ** 2))
+    table = {"time": time, "tank": tank, "itail": np.full_like(time, 0.01),
+             "isupply": np.full_like(time, 0.02), "out": np.zeros_like(time),
+             "nbias": np.full_like(time, 0.47), "reference": np.full_like(time, 0.47)}
+    assert post.vco_figures(table)["overshoot_pct"] == pytest.approx(25.0, abs=1.0)
 
 
 def test_post_without_table_fails(tmp_path, monkeypatch, capsys):

@@ -103,3 +103,56 @@ def test_startup_time_needs_settled_amplitude():
     time, tank = growing_tank(tau=8e-9, delay=30e-9)
     with pytest.raises(MeasureError):
         measure.startup_time(time, tank, 0.0)
+
+
+def test_first_pulse_is_the_earlier_one():
+    time, first = burst_train(width=0.8e-9, amplitude=0.1, starts=(10e-9,))
+    _, second = burst_train(width=1.2e-9, amplitude=0.2, starts=(42e-9,))
+    pulse = measure.first_pulse(time, first + second, 4e9)
+    assert pulse["start"] == pytest.approx(10e-9, abs=0.1e-9)
+    assert pulse["width"] == pytest.approx(0.8e-9, rel=0.03)
+    assert pulse["peak_to_peak"] == pytest.approx(0.2, rel=0.03)
+
+
+def test_first_pulse_needs_a_pulse():
+    time = np.arange(0, 40e-9, STEP)
+    with pytest.raises(MeasureError):
+        measure.first_pulse(time, 1e-3 * np.sin(2 * np.pi * 4e9 * time), 4e9)
+
+
+def test_moving_average_removes_the_ripple():
+    time = np.arange(0, 20e-9, STEP)
+    current = 0.02 + 0.005 * np.sin(2 * np.pi * 1e9 * time)
+    grid, mean = measure.moving_average(time, current, 1e-9)
+    assert grid[0] == pytest.approx(1e-9, abs=2e-12)
+    assert np.allclose(mean, 0.02, atol=2e-5)
+
+
+def test_settle_time_of_a_decaying_step():
+    time = np.arange(0, 40e-9, STEP)
+    value = 1.0 + 0.5 * np.exp(-time / 2e-9)
+    # 0.5 exp(-t/2n) = 0.05 at t = 2n ln 10
+    assert measure.settle_time(time, value, 1.0, 0.05) == pytest.approx(2e-9 * np.log(10), abs=10e-12)
+    # an undershoot settles from below the same way
+    assert measure.settle_time(time, 2.0 - value, 1.0, 0.05) == pytest.approx(2e-9 * np.log(10), abs=10e-12)
+
+
+def test_settle_time_skips_excluded_spans():
+    time = np.arange(0, 40e-9, STEP)
+    value = np.where((time > 20e-9) & (time < 21e-9), 1.5, 1.0)
+    value[time < 3e-9] = 0.5
+    assert measure.settle_time(time, value, 1.0, 0.05) == pytest.approx(21e-9, abs=10e-12)
+    assert measure.settle_time(time, value, 1.0, 0.05, [(19e-9, 23e-9)]) == pytest.approx(3e-9, abs=10e-12)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.arange(0, 40e-9, STEP)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, 1.0 + time / 40e-9, 1.0, 0.05)
+
+
+def test_overshoot():
+    assert measure.overshoot(np.array([0.2, 1.3, 1.0, 1.0]), 1.0) == pytest.approx(0.3)
+    assert measure.overshoot(np.array([0.2, 0.9, 1.0]), 1.0) == 0.0
+    with pytest.raises(MeasureError):
+        measure.overshoot(np.array([0.2, 0.9]), 0.0)

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from quietpulse import trim
@@ -54,6 +55,25 @@ def test_readings_in_either_order():
 def test_bad_frequency_readings_fail(readings):
     with pytest.raises(TrimError):
         trim.frequency_code(readings)
+
+
+@pytest.mark.parametrize("integer", [np.int8, np.int16, np.int32, np.int64, np.uint8, np.uint64])
+def test_numpy_integer_codes(integer):
+    readings = [(integer(2), np.float64(divout(2))), (integer(13), np.float32(divout(13)))]
+    assert trim.frequency_code(readings) == nearest_code(4.0e9)
+    assert trim.width_code([(integer(6), np.float64(width(6))), (integer(1), width(1))]) == 4
+
+
+@pytest.mark.parametrize("code", [True, np.bool_(True), 2.0, np.float64(2.0), "2", None])
+def test_codes_that_are_not_integers_fail(code):
+    with pytest.raises(TrimError):
+        trim.frequency_code([(code, divout(2)), (13, divout(13))])
+
+
+@pytest.mark.parametrize("value", [True, np.bool_(True), "30e6", b"30e6"])
+def test_readings_that_are_not_numbers_fail(value):
+    with pytest.raises(TrimError):
+        trim.frequency_code([(2, divout(2)), (13, value)])
 
 
 def test_target_outside_bank_fails():

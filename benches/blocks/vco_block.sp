@@ -32,7 +32,7 @@ Vtail tail tail_bias 0
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 0 vco_core
 Xcoil tp tn vdd coil
 
-* references not yet designed
+* the other references, unused in this bench
 Rvblo vblo 0 1Meg
 Rvbclk vbclk 0 1Meg
 Rvbdrv vbdrv 0 1Meg
