@@ -1,4 +1,4 @@
-quietpulse nbias buffer: enable kick, reference step and closed-loop response
+quietpulse nbias buffer: loop gain, enable kick and reference step
 
 * supply, reference current and its step
 * IBIAS steps by 10% at 30 ns with a 100 ps edge. nbias must follow vref
@@ -47,6 +47,22 @@ let peaking = gain_peak - gain_dc
 let bandwidth_mhz = corner_hz/1e6
 echo "peaking_db = $&peaking"
 echo "bandwidth_mhz = $&bandwidth_mhz"
+
+* loop gain from the closed loop
+* vref reaches only the amplifier's other input, so nbias = A (vref - nbias)
+* and the loop gain is A = H / (1 - H) with H = nbias / vref.
+let follow = v(nbias)/v(ibias)
+let loop = follow/(1 - follow)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac unity_hz when loop_db=0 fall=1
+meas ac unity_deg find loop_deg at=unity_hz
+meas ac loop_dc_db find loop_db at=1e6
+let phase_margin = 180 + unity_deg
+let unity_mhz = unity_hz/1e6
+echo "phase_margin_deg = $&phase_margin"
+echo "unity_mhz = $&unity_mhz"
+echo "loop_gain_db = $&loop_dc_db"
 
 tran 2p 60n 0 20p
 let offset = v(nbias) - v(ibias)

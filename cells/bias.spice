@@ -3,9 +3,25 @@
 .subckt bias vdd vss ibias en tail nbias vblo vbclk vbdrv
 
 * reference diode, always on
-* The strap only joins the ibias and nbias ports, which are one net.
-XRS ibias nbias vss rsil w=2u l=0.5u
-XMD nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMD ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+
+* nbias buffer
+* When EN closes the tail switches, the tails give about 0.9 pC of channel
+* charge back to nbias. The shunt diode takes it away in about 0.7 ns, and a
+* slow loop holds nbias at the reference diode's voltage.
+* The error amplifier has no tail, so it works at 1.08 V with both inputs at
+* one diode voltage. Its mismatch moves nbias by 1.3 mV sigma (bias_loop
+* bench, 20 samples at tt, schematic).
+XEA amp_out ibias vss vss sg13_lv_nmos w=16u l=4u ng=4
+XEB amp_mirror nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
+* mirror sized so that amp_out sits near amp_mirror at every corner
+XEPD amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
+XEPO amp_out amp_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
+* dominant pole, well below the 50 ohm / 14 pF of nbias
+XEC amp_out vdd cap_cmim w=20u l=20u
+XSRC nbias amp_out vdd vdd sg13_lv_pmos w=160u l=0.25u ng=16
+* 40 tail units, 2 mA
+XSH nbias nbias vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 
 * VCO tail mirror, k = 200
 XMT mirror nbias vss vss sg13_lv_nmos w=800u l=0.5u ng=200
