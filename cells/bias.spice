@@ -10,10 +10,10 @@ XMD ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 * charge back to nbias. The shunt diode takes it away in about 0.7 ns, and a
 * slow loop holds nbias at the reference diode's voltage.
 * The error amplifier has no tail, so it works at 1.08 V with both inputs at
-* one diode voltage. Its mismatch moves nbias by 1.3 mV sigma (bias_loop
+* one diode voltage. Its mismatch moves nbias by 1.9 mV sigma (bias_loop
 * bench, 20 samples at tt, schematic).
-XEA amp_out ibias vss vss sg13_lv_nmos w=16u l=4u ng=4
-XEB amp_mirror nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
+XEA amp_out ibias vss vss sg13_lv_nmos w=8u l=2u ng=2
+XEB amp_mirror nbias vss vss sg13_lv_nmos w=8u l=2u ng=2
 * mirror sized so that amp_out sits near amp_mirror at every corner
 XEPD amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 XEPO amp_out amp_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
