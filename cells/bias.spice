@@ -14,7 +14,7 @@ XMD ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 * bench, 20 samples at tt, schematic).
 XEA amp_out ibias vss vss sg13_lv_nmos w=8u l=2u ng=2
 XEB amp_mirror nbias vss vss sg13_lv_nmos w=8u l=2u ng=2
-* mirror sized so that amp_out sits near amp_mirror at every corner
+* mirror at 12 um^2 a device, because a smaller one gave half of the offset
 XEPD amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 XEPO amp_out amp_mirror vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * dominant pole, well below the 50 ohm / 14 pF of nbias
