@@ -20,56 +20,76 @@ xw2p wt2n wt2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xw2n wt2n wt2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * starving bias
-* The foot nodes kick the starving gates by tens of mV on every edge, and
-* nbias alone is too soft to hold them, so the gates get their own RC filter.
-xbiasr nbias starve vss rsil w=0.5u l=700u
+* The foot nodes kick the starving gates on every edge, and nbias alone is
+* too soft to hold them, so the gates get their own MIM. The 2.5 kohm feed
+* keeps the time constant near 3 ns, so the gates follow nbias as it settles
+* after EN rather than lagging it by tens of ns.
+xbiasr nbias starve vss rsil w=0.5u l=175u
 xbiasc starve vss cap_cmim w=30u l=30u
 
 * delay chain
-* Each section is a pull-down starved to 100 uA from nbias, a MIM load and a
+* Each section is a pull-down starved to 150 uA from nbias, a MIM load and a
 * plain inverter, so only the rising edge of sq is slowed and the chain resets
-* fast while sq is low. The 3.6 um MIMs put 1.0 ns between codes 2 and 4 at tt
-* in the whole macro, with code 0 below it at ss and code 7 above it at ff.
+* fast while sq is low. The starving devices keep the diode's length, so the
+* copy ratio holds at every corner.
+* The 4 um switch holds the foot up near its final level, so the ramp current
+* is the mirror's and not the switch's, which fell by 16% from 1.2 V to 1.08 V.
+* The 1u/1u inverter trips with little lag; a weak pmos added a slow tail that
+* grew at low supply.
 xd1p ramp1 sqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xd1n ramp1 sqb foot1 vss sg13_lv_nmos w=1u l=0.13u
-xd1s foot1 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd1c ramp1 vss cap_cmim w=3.6u l=3.6u
-xd1ip stage1 ramp1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xd1in stage1 ramp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd1n ramp1 sqb foot1 vss sg13_lv_nmos w=4u l=0.13u
+xd1s foot1 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xd1c ramp1 vss cap_cmim w=2.6u l=2.6u
+xd1ip stage1 ramp1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd1in stage1 ramp1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xd2p ramp2 stage1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xd2n ramp2 stage1 foot2 vss sg13_lv_nmos w=1u l=0.13u
-xd2s foot2 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd2c ramp2 vss cap_cmim w=3.6u l=3.6u
-xd2ip stage2 ramp2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xd2in stage2 ramp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd2n ramp2 stage1 foot2 vss sg13_lv_nmos w=4u l=0.13u
+xd2s foot2 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xd2c ramp2 vss cap_cmim w=2.6u l=2.6u
+xd2ip stage2 ramp2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd2in stage2 ramp2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xd3p ramp3 stage2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xd3n ramp3 stage2 foot3 vss sg13_lv_nmos w=1u l=0.13u
-xd3s foot3 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd3c ramp3 vss cap_cmim w=3.6u l=3.6u
-xd3ip stage3 ramp3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xd3in stage3 ramp3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd3n ramp3 stage2 foot3 vss sg13_lv_nmos w=4u l=0.13u
+xd3s foot3 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xd3c ramp3 vss cap_cmim w=2.6u l=2.6u
+xd3ip stage3 ramp3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd3in stage3 ramp3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xd4p ramp4 stage3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xd4n ramp4 stage3 foot4 vss sg13_lv_nmos w=1u l=0.13u
-xd4s foot4 starve vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xd4c ramp4 vss cap_cmim w=3.6u l=3.6u
-xd4ip stage4 ramp4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xd4in stage4 ramp4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd4n ramp4 stage3 foot4 vss sg13_lv_nmos w=4u l=0.13u
+xd4s foot4 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xd4c ramp4 vss cap_cmim w=2.6u l=2.6u
+xd4ip stage4 ramp4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd4in stage4 ramp4 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xdop delayn stage4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdon delayn stage4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* supply and temperature compensation
+* Each ramp also carries a MIM behind an always-on pmos. It only takes charge
+* while the ramp is above one pmos threshold, so it adds more delay at high
+* supply and less when cold. That cancels the slowing of the plain gates at
+* 1.08 V and -40 C.
+xc1s ramp1 vss comp1 vdd sg13_lv_pmos w=2u l=0.13u
+xc1c comp1 vss cap_cmim w=2.2u l=2.2u
+xc2s ramp2 vss comp2 vdd sg13_lv_pmos w=2u l=0.13u
+xc2c comp2 vss cap_cmim w=2.2u l=2.2u
+xc3s ramp3 vss comp3 vdd sg13_lv_pmos w=2u l=0.13u
+xc3c comp3 vss cap_cmim w=2.2u l=2.2u
+xc4s ramp4 vss comp4 vdd sg13_lv_pmos w=2u l=0.13u
+xc4c comp4 vss cap_cmim w=2.2u l=2.2u
+
 * binary width caps
-* PMOS switches, because the ramps fall from VDD and an NMOS would only
-* connect its cap after the first threshold of the fall.
+* PMOS switches, which compensate like the caps above. Sized for code 0 under
+* 0.95 ns at ss and code 7 over 1.05 ns at ff, both at 1.2 V and 27 C.
 xb0s ramp1 wt0n bit0 vdd sg13_lv_pmos w=2u l=0.13u
-xb0c bit0 vss cap_cmim w=2.91u l=2.91u
+xb0c bit0 vss cap_cmim w=3.5u l=3.5u
 xb1s ramp2 wt1n bit1 vdd sg13_lv_pmos w=2u l=0.13u
-xb1c bit1 vss cap_cmim w=4.63u l=4.63u
+xb1c bit1 vss cap_cmim w=5.6u l=5.6u
 xb2s ramp3 wt2n bit2 vdd sg13_lv_pmos w=4u l=0.13u
-xb2c bit2 vss cap_cmim w=6.37u l=6.37u
+xb2c bit2 vss cap_cmim w=7.7u l=7.7u
 
 * pulse gate, nand3 and three inverters
 xpap nandp sqb vdd vdd sg13_lv_pmos w=1u l=0.13u
