@@ -74,7 +74,7 @@ rload outp outn 100
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) i(vsup)
+save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) i(vsup) v(vdd) v(xpulse.sqb) v(xpulse.delayn) v(xpulse.topp)
 
 * two pulses at code wt, enable rising at 1 ns
 tran 4p 70n 0 4p
@@ -119,11 +119,23 @@ print width_ns out_mvpp leakage_db ivdd_ma
 print baseband_ns gate_mvpk disabled_mvpp bb_high_mv bbn_max_mv vblo_v vbdrv_v
 
 * width at codes 0, 4 and 7, enabled from the start so that nbias has settled
+* The chain (sqb rising to delayn falling) and the gate output are printed
+* beside the output, to tell the drift of the chain from that of the gates
+* and of the envelope.
 alterparam enable_at_start=1
 foreach code 0 4 7
   alterparam wt=$code
   reset
   tran 4p 9n 0 4p
+  meas tran code_supply avg v(vdd) from=1n to=4n
+  let code_mid = code_supply/2
+  meas tran chain_start when v(xpulse.sqb)=code_mid rise=1 from=4n
+  meas tran chain_end when v(xpulse.delayn)=code_mid fall=1 from=4n
+  meas tran gate_rise when v(xpulse.topp)=code_mid rise=1 from=4n
+  meas tran gate_fall when v(xpulse.topp)=code_mid fall=1 from=4n
+  let chain_ns_wt$code = (chain_end-chain_start)*1e9
+  let gate_ns_wt$code = (gate_fall-gate_rise)*1e9
+  print chain_ns_wt$code gate_ns_wt$code
   let diff = v(outp)-v(outn)
   let mag = abs(diff)
   meas tran code_peak max mag from=5n to=8n
