@@ -32,10 +32,11 @@ xbiasc starve vss cap_cmim w=30u l=30u
 * plain inverter, so only the rising edge of sq is slowed and the chain resets
 * fast while sq is low. The starving devices keep the diode's length, so the
 * copy ratio holds at every corner.
-* The 4 um switch holds the foot up near its final level, so the ramp current
-* is the mirror's and not the switch's, which fell by 16% from 1.2 V to 1.08 V.
-* The 1u/1u inverter trips with little lag; a weak pmos added a slow tail that
-* grew at low supply.
+* The 4 um switch keeps the foot up, so the mirror and not the switch sets the
+* ramp current. With 1 um the ramp fell 16% slower at 1.08 V than at 1.2 V
+* (output_block circuit at ss, schematic).
+* A 1u/1u inverter trips with little tail. A weak pmos added a slow tail that
+* grew at low supply and cold.
 xd1p ramp1 sqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd1n ramp1 sqb foot1 vss sg13_lv_nmos w=4u l=0.13u
 xd1s foot1 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
@@ -83,7 +84,8 @@ xc4c comp4 vss cap_cmim w=2.36u l=2.36u
 
 * binary width caps
 * PMOS switches, which compensate like the caps above. Sized for code 0 under
-* 0.95 ns at ss and code 7 over 1.05 ns at ff, both at 1.2 V and 27 C.
+* 0.95 ns at ss and code 7 over 1.05 ns at ff, both at 1.2 V and 27 C, with
+* steps under 0.08 ns at ss (trim bench readings, schematic).
 xb0s ramp1 wt0n bit0 vdd sg13_lv_pmos w=2u l=0.13u
 xb0c bit0 vss cap_cmim w=3.47u l=3.47u
 xb1s ramp2 wt1n bit1 vdd sg13_lv_pmos w=2u l=0.13u

@@ -14,3 +14,6 @@ schematic) the readings at 1.2 V and 27 C are 0.85 and 1.23 ns at codes 1 and
 6 for tt process, 0.74 and 1.01 ns for ff and 1.03 and 1.46 ns for ss, and the
 trim picks codes 3, 6 and 1. The steps are about 0.05 ns at ff and 0.088 ns
 at ss, which is over the 0.08 ns of design review R10.
+
+The chain has since been reworked against its drift after trim, and its code
+range re-centred with it (see Pulse width drifted from its trim point).

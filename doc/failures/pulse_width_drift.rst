@@ -1,0 +1,112 @@
+Pulse width drifted from its trim point
+=======================================
+
+The width is trimmed at 1.2 V and 27 C and must then hold 0.80 to 1.20 ns at
+every corner. In the first whole sign-off run it reached 1.220 ns at ss_cold,
+19% over its trim point, and it ran the other way at hot and high supply.
+
+What we saw
+-----------
+
+We reran the trim bench at ss_cold
+(``signoff sim benches/blocks.toml trim --corner ss_cold --samples 0``,
+schematic) and got the same readings as before: 1.026 and 1.464 ns at codes
+1 and 6, code 1 chosen and 1.220 ns at the corner. A copy of its decks with
+the chain's nodes saved split the width up:
+
+=========================  ==================  =================
+Code 1, trim bench decks   ss, 1.2 V, 27 C     ss, 1.08 V, -40 C
+=========================  ==================  =================
+chain (sqb to delayn)      1.037 ns            1.227 ns (+18%)
+gate output (topp)         1.037 ns            1.193 ns (+15%)
+starving gates over DC     +22 mV              +16 mV
+=========================  ==================  =================
+
+So the chain carried all of the drift, and the gates and attenuators took
+about 3% back. The same pulse path run by hand from the output_block circuit
+with EN high from the start (nbias at its DC value, ss with wcs passives,
+code 3, schematic) showed the parts:
+
+- Supply alone (1.2 to 1.08 V at 27 C) lengthened the chain by 7.5%, cold
+  alone (27 to -40 C at 1.2 V) by 3.4%, together by 10.9%.
+- Each ramp fell at 3.97 V/ns at 1.2 V but at 3.33 V/ns at 1.08 V. The 1 um
+  switch above each starving device, with its gate still rising from the
+  stage before, set the current rather than the mirror, so the current fell
+  with the supply.
+- The 2u/0.5u inverter on each ramp only passed VDD/2 with the ramp at
+  0.41 V (1.2 V) or 0.31 V (1.08 V), far below its DC threshold of 0.64 V.
+  The weak pmos added a slow tail at the bottom of each ramp, and that tail
+  grew at low supply and cold.
+- At code 1 the chain moved by +14% with nbias at its DC value and by +18%
+  in the trim bench decks. The rest came from the nbias kick at EN. The
+  14 ns RC filter on the starving gates lagged nbias, so at the measured
+  pulse, about 33 ns after EN, the gates still sat 22 mV high at the trim
+  point and 16 mV high at ss_cold. The trim point was shortened more than
+  the corner.
+
+The envelope through mixer and driver added less. At ff at 1.32 V the
+envelope was 0.02 to 0.04 ns narrower than the gate output. Its width also
+depends on the carrier phase at the pulse edges: moving the SQ edge by a
+quarter carrier period changed it by up to 0.05 ns at ff, 1.32 V, 85 C, while
+the baseband input moved by under 0.01 ns. That part is the edge budget and is
+not trimmed away.
+
+Fix
+---
+
+- The switches are 4 um wide, so the foot stays up and the starving device
+  sets the ramp current at every supply.
+- The inverters on the ramps are 1u/1u, which trip with little tail.
+- Each ramp also carries a MIM behind an always-on pmos, as the binary width
+  caps already did. It only takes charge while the ramp is above one pmos
+  threshold, so it adds delay at high supply and removes it when cold, which
+  cancels what the plain gates do. The binary width caps gave us the idea:
+  in the old chain the sections with a width cap switched in hardly moved
+  with supply.
+- The starving devices copy 150 uA (three fingers of 4 um at 0.5 um, the
+  diode's length, so the ratio holds at every corner). The ramp MIMs are
+  2.79 um and the compensation MIMs 2.36 um square, and the width MIMs 3.47,
+  5.55 and 7.62 um.
+- The starving gates are fed through 2.5 kohm instead of 10 kohm, so the
+  filter settles in about 3 ns and follows nbias after EN.
+
+With these changes, the output_block circuit run by hand (code 3, DC nbias,
+schematic) moved the gate output by -2.4% to +2.8% from each process's trim
+point over the five corners and the three crossings, against -3.6% to +8.4%
+before. The envelope moved by -4.0% to +2.5%.
+
+Results
+-------
+
+Each corner was run alone with
+``signoff sim benches/blocks.toml trim --corner NAME --samples 0``
+(schematic). The readings are at 1.2 V and 27 C of the corner's process and
+passives.
+
+===============  =======  =======  ========  ========  ========  =======  =========
+Corner           ft_code  wt_code  code 1    code 6    width_ns  out_mvpp leakage_db
+===============  =======  =======  ========  ========  ========  =======  =========
+tt               8        4        0.837 ns  1.162 ns  1.012     360      79.0
+ss_cold          5        2        0.961 ns  1.326 ns  1.115     296      74.4
+ss_hot           5        2        0.961 ns  1.326 ns  1.078     311      76.3
+ff_cold          11       6        0.774 ns  1.013 ns  1.057     355      77.9
+ff_hot           11       6        0.774 ns  1.013 ns  1.004     396      78.6
+ss_cold_bcs      12       2        0.939 ns  1.164 ns  failed    failed   failed
+ff_lowv_hot_bcs  11       6        0.774 ns  1.013 ns  0.970     306      78.8
+ff_lowv_hot_wcs  4        4        0.803 ns  1.182 ns  0.984     325      78.8
+===============  =======  =======  ========  ========  ========  =======  =========
+
+From the readings, the steps are 0.073 ns at ss and 0.048 ns at ff, code 0
+at ss is 0.888 ns and code 7 at ff is 1.061 ns. At ss_cold_bcs the final run
+failed because the divider stopped after its first DIVOUT edge at code 12
+(design review R13), so no width was measured there. Its codes above are
+those the trim program picks from its two readings.
+
+Open
+----
+
+The trim bench still sees the nbias kick at EN. Once nbias is buffered, the
+widths at the trim point will be about 10% longer at ss (output_block circuit
+with DC nbias against the trim bench, schematic), and code 0 at ss at 1.2 V
+and 27 C will then be near 0.99 ns. The code range must be checked again
+then.
