@@ -83,9 +83,4 @@ XK2N bank2n vtune vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 XK3P bank3p vtune vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 XK3N bank3n vtune vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 
-* wire loads
-XWP tp vss cparasitic c=10f
-XWN tn vss cparasitic c=10f
-XWT tail vss cparasitic c=5f
-
 .ends vco_core
