@@ -31,3 +31,8 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# drawn VCO core: build/gds/vco_core.gds and its picture in doc/
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py

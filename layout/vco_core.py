@@ -174,10 +174,11 @@ for side, sign in (("p", -1), ("n", 1)):
             x = column_x(c) + offset
             rows = [i for i in range(3) if BITS[i][j] == bit]
             top_y = row_y(1 + max(rows)) + 0.45
-            box("Metal4", x - 0.2, BUS_Y[side, bit] - 0.25, x + 0.2, top_y + 0.3)
+            bus = (side, bit)
+            box("Metal4", x - 0.2, BUS_Y[bus] - 0.25, x + 0.2, top_y + 0.3)
             for i in rows:
                 cut("Via4", x, row_y(1 + i) + 0.45)
-            landings[side, bit].append(x)
+            landings[bus].append(x)
         for i in range(3):
             place(unit, column_x(c) + 0.75, row_y(1 + i) + 0.75)
 
@@ -427,3 +428,14 @@ label("Metal1", "vss", -52.0, -0.7)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
+
+# picture of the drawn core
+view = pya.LayoutView()
+view.load_layout(GDS, True)
+view.max_hier()
+tech = os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp")
+view.load_layer_props(tech)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(PICTURE, 900, 900)
