@@ -1,7 +1,7 @@
 # VCO core layout: cross-quad pair, varactors, damping, fixed MIMs and trim bank.
 # Run by the klayout binary, because the kit's PCells need it:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
-# x = 0 is the pair's axis. Left of it is tp, right of it tn; the coil is on top.
+# x = 0 is the pair's axis, with tp on the left, tn on the right and the coil on top.
 
 import os
 
@@ -222,7 +222,7 @@ for sign in (-1, 1):
     cuts("TopVia2", sign * 9.4, row_y(1) + 2.6, sign * 4.6, row_y(3) + 6.4, 2.0)
 
 # bank switches
-# Each unit has one nmos of 8 fingers of 2 um; LVS merges the units of a bit.
+# Each unit has its own nmos of 8 fingers of 2 um, and LVS merges the units of a bit.
 # Bit 3 fills the upper row under cells 2..9; the lower row sits under the cell
 # boundaries so its stubs pass between the upper devices.
 
@@ -249,7 +249,7 @@ for row_base, devices in ((YU, upper), (YL, lower)):
         jog("Metal1", "Metal2", centre, FT_Y[bit])
         ft_reach[bit] = max(ft_reach[bit], centre + 0.3)
 
-# keepers hold the plates of an open bit at vss, gates on vtune
+# plate keepers, gates on vtune
 keepers = [(-49.5, "p", 0), (-47.0, "p", 1), (-44.5, "p", 2), (-38.25, "p", 3)]
 keepers += [(-x, "n", bit) for x, _, bit in keepers]
 for stub, side, bit in keepers:
@@ -335,7 +335,7 @@ for sign, y1, y2 in ((1, Y0 + 0.2, Y0 + 1.05), (-1, Y0 + 1.35, Y0 + 2.2)):
     cuts("Via2", home * 1.8, y1 + 0.1, home * (pair_x - 0.3), y2 - 0.1, 0.45)
     stack("Metal3", "TopMetal1", sign * 7.0, (y1 + y2) / 2, columns=8, rows=1, top_columns=3, top_rows=1)
 
-# lower row gates are on their own side's tank: B2 gate is tp
+# lower row gates on their own side
 for sign in (-1, 1):
     box("Metal1", sign * 7.0 - 0.13, Y0 - 1.6, sign * 7.0 + 0.13, Y0 - 0.22)
     stack("Metal1", "TopMetal1", sign * 7.0, Y0 - 1.25)
@@ -347,9 +347,13 @@ for sign, y in ((-1, Y1 + 6.6), (1, Y1 + 7.6)):
     box("Metal3", -7.35, y - 0.3, 7.35, y + 0.3)
     stack("Metal3", "TopMetal1", -sign * 7.0, y)
 
-# substrate taps beside the pair
+# substrate taps beside the pair, tied down to the dummy ring
 for sign in (-1, 1):
-    place(pcell("ptap1", w="1u", l="10.6u"), sign * (pair_x + 1.5) - 0.5, Y0)
+    tap = sign * (pair_x + 1.5)
+    place(pcell("ptap1", w="1u", l="10.6u"), tap - 0.5, Y0)
+    box("Metal1", tap - 0.4, Y0 - 1.85, tap + 0.4, Y0 + 0.5)
+    stack("Metal1", "Metal5", tap, Y0 - 1.5)
+    box("Metal5", tap - 0.5, row_y(5) + 0.25, tap + 0.5, Y0 - 1.15)
 
 # tail leaves on the axis towards the coil side
 box("Metal2", -1.0, Y1 + 2.2, 1.0, YTOP)
@@ -383,7 +387,7 @@ for mirror in (False, True):
     jog("Metal1", "Metal2", gx, VARACTOR_Y - 0.33)
 
 # fixed capacitors
-# Top plates on their own side; bottom plates cross under the pair on Metal4.
+# Top plates join their own side, and bottom plates cross to the other on Metal4.
 CAP_Y = Y1 + 11.0
 fixed = pcell("cmim", w="16.1u", l="16.1u")
 for sign, strap_y in ((-1, CAP_Y + 3.0), (1, CAP_Y + 12.0)):
