@@ -22,8 +22,10 @@ XRDP tp damp vss rsil w=1u l=41u
 XRDN damp tn vss rsil w=1u l=41u
 
 * fixed capacitance, sets code 7.5 at 4.0 GHz
-XCF1 tp tn cap_cmim w=16.1u l=16.1u
-XCF2 tn tp cap_cmim w=16.1u l=16.1u
+* Sized on the extracted core, whose pair fingers and bank plates add about
+* 90 fF differential over the schematic (core bench at tt).
+XCF1 tp tn cap_cmim w=15.1u l=15.1u
+XCF2 tn tp cap_cmim w=15.1u l=15.1u
 
 * trim bank
 * Bit k is 2^k identical units. A unit is one 7 um MIM per side (75 fF, a

@@ -389,19 +389,20 @@ for mirror in (False, True):
 # fixed capacitors
 # Top plates join their own side, and bottom plates cross to the other on Metal4.
 CAP_Y = Y1 + 11.0
-fixed = pcell("cmim", w="16.1u", l="16.1u")
+FIXED_SIDE = 15.1
+fixed = pcell("cmim", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u")
 for sign, strap_y in ((-1, CAP_Y + 3.0), (1, CAP_Y + 12.0)):
-    x = -27.5 if sign < 0 else 11.4
+    x = -11.4 - FIXED_SIDE if sign < 0 else 11.4
     place(fixed, x, CAP_Y)
-    inner = x + 16.1 if sign < 0 else x
-    box("TopMetal1", inner + sign * 1.0, CAP_Y + 1.0, sign * 4.0, CAP_Y + 15.1)
+    inner = x + FIXED_SIDE if sign < 0 else x
+    box("TopMetal1", inner + sign * 1.0, CAP_Y - 0.01, sign * 4.0, CAP_Y + FIXED_SIDE + 0.01)
     rim = inner - sign * 0.3
     cuts("Via4", rim - 0.2, strap_y - 0.4, rim + 0.2, strap_y + 0.4, 0.41)
     box("Metal4", rim + sign * 0.3, strap_y - 0.5, -sign * 7.8, strap_y + 0.5)
     stack("Metal4", "TopMetal1", -sign * 7.0, strap_y, columns=3, rows=2, top_columns=2, top_rows=1)
-both("TopMetal1", TRUNK[0], TANK_TOP, TRUNK[1], CAP_Y + 15.1)
+both("TopMetal1", TRUNK[0], TANK_TOP, TRUNK[1], CAP_Y + FIXED_SIDE - 1.0)
 for sign in (-1, 1):
-    cuts("TopVia2", sign * 7.0 - 0.5, TANK_BOTTOM + 0.6, sign * 7.0 + 0.5, CAP_Y + 14.5, 2.0)
+    cuts("TopVia2", sign * 7.0 - 0.5, TANK_BOTTOM + 0.6, sign * 7.0 + 0.5, CAP_Y + FIXED_SIDE - 1.6, 2.0)
 
 # damping resistors, tank ends inside, the common end outside
 RES_Y = CAP_Y + 19.0
@@ -417,7 +418,7 @@ for sign in (-1, 1):
     box("Metal1", far - 0.13, RES_Y + 0.02, far + 0.13, RES_Y + 3.35)
     stack("Metal1", "Metal3", far, RES_Y + 3.0)
 box("Metal3", -44.2, RES_Y + 2.7, 44.2, RES_Y + 3.3)
-both("TopMetal1", TRUNK[0], CAP_Y + 15.1, TRUNK[1], RES_Y + 2.95)
+both("TopMetal1", TRUNK[0], CAP_Y + FIXED_SIDE - 1.0, TRUNK[1], RES_Y + 2.95)
 for sign in (-1, 1):
     cut("TopVia2", sign * 7.0, RES_Y + 2.0)
 
