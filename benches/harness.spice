@@ -44,3 +44,10 @@ Vkickp kick_p 0 pwl(0 0 50p 1.6)
 Vkickn kick_n 0 pwl(0 0 50p -1.6)
 Ckickp kick_p xdut.tp 1f
 Ckickn kick_n xdut.tn 1f
+
+* The CML dividers are exactly symmetric and would sit balanced in the same
+* way. 1.6 fC pushed into one side of each master latch over the first 1 ns
+* leaves about 1 mV of offset while the tails turn on.
+Vkick_divider kick_divider 0 pwl(0 0 1n 1.6)
+Ckick_first kick_divider xdut.xprescaler.xfirst.master_p 1f
+Ckick_second kick_divider xdut.xprescaler.xsecond.master_p 1f

@@ -1,5 +1,76 @@
 * prescaler: CML divide-by-4 from the tank, CML to CMOS clock
 
+* first divide-by-2, clocked from the tank
+* The rsil loads run from 0.68 to 1.34 times nominal over the corners while
+* the tails stay fixed, so the swing is set by two corners. The load length
+* gives enough swing to clock the second divider where rsil is low (bcs and
+* cold), and the wide data pairs keep about 0.1 V across the clock pair at
+* ss_hot, where the same loads drop the most.
+.subckt divide_first vdd vss en clock_p clock_n nbias out_p out_n
+
+* master latch
+xload_mp vdd master_p vss rsil w=1u l=72u
+xload_mn vdd master_n vss rsil w=1u l=72u
+xtrack_mp master_n out_n track_m vss sg13_lv_nmos w=56u l=0.13u ng=8
+xtrack_mn master_p out_p track_m vss sg13_lv_nmos w=56u l=0.13u ng=8
+xhold_mp master_p master_n hold_m vss sg13_lv_nmos w=32u l=0.13u ng=8
+xhold_mn master_n master_p hold_m vss sg13_lv_nmos w=32u l=0.13u ng=8
+* clock pair at about the vbclk replica's current density
+xclock_mt track_m clock_p common_m vss sg13_lv_nmos w=24u l=0.13u ng=8
+xclock_mh hold_m clock_n common_m vss sg13_lv_nmos w=24u l=0.13u ng=8
+xswitch_m common_m en tail_m vss sg13_lv_nmos w=64u l=0.13u ng=8
+* 28 units, about 1.4 mA
+xtail_m tail_m nbias vss vss sg13_lv_nmos w=112u l=0.5u ng=28
+
+* slave latch
+xload_sp vdd out_p vss rsil w=1u l=72u
+xload_sn vdd out_n vss rsil w=1u l=72u
+xtrack_sp out_n master_p track_s vss sg13_lv_nmos w=56u l=0.13u ng=8
+xtrack_sn out_p master_n track_s vss sg13_lv_nmos w=56u l=0.13u ng=8
+xhold_sp out_p out_n hold_s vss sg13_lv_nmos w=32u l=0.13u ng=8
+xhold_sn out_n out_p hold_s vss sg13_lv_nmos w=32u l=0.13u ng=8
+xclock_st track_s clock_n common_s vss sg13_lv_nmos w=24u l=0.13u ng=8
+xclock_sh hold_s clock_p common_s vss sg13_lv_nmos w=24u l=0.13u ng=8
+xswitch_s common_s en tail_s vss sg13_lv_nmos w=64u l=0.13u ng=8
+xtail_s tail_s nbias vss vss sg13_lv_nmos w=112u l=0.5u ng=28
+
+.ends divide_first
+
+* second divide-by-2, clocked from the first through MIMs
+* At ss_cold_bcs the first divider's output gives this clock pair only about
+* 0.3 V peak-to-peak differential. The clock pair is therefore wide, at about
+* half the replica's density, so that it still steers the whole tail. The
+* 75 um loads give the latches loop gain to spare at the low rsil corners and
+* leave about 0.1 V across the clock pair at ss_hot.
+.subckt divide_second vdd vss en clock_p clock_n nbias out_p out_n
+
+* master latch
+xload_mp vdd master_p vss rsil w=1u l=75u
+xload_mn vdd master_n vss rsil w=1u l=75u
+xtrack_mp master_n out_n track_m vss sg13_lv_nmos w=48u l=0.13u ng=8
+xtrack_mn master_p out_p track_m vss sg13_lv_nmos w=48u l=0.13u ng=8
+xhold_mp master_p master_n hold_m vss sg13_lv_nmos w=40u l=0.13u ng=8
+xhold_mn master_n master_p hold_m vss sg13_lv_nmos w=40u l=0.13u ng=8
+xclock_mt track_m clock_p common_m vss sg13_lv_nmos w=36u l=0.13u ng=8
+xclock_mh hold_m clock_n common_m vss sg13_lv_nmos w=36u l=0.13u ng=8
+xswitch_m common_m en tail_m vss sg13_lv_nmos w=64u l=0.13u ng=8
+* 20 units, about 1 mA
+xtail_m tail_m nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+
+* slave latch
+xload_sp vdd out_p vss rsil w=1u l=75u
+xload_sn vdd out_n vss rsil w=1u l=75u
+xtrack_sp out_n master_p track_s vss sg13_lv_nmos w=48u l=0.13u ng=8
+xtrack_sn out_p master_n track_s vss sg13_lv_nmos w=48u l=0.13u ng=8
+xhold_sp out_p out_n hold_s vss sg13_lv_nmos w=40u l=0.13u ng=8
+xhold_sn out_n out_p hold_s vss sg13_lv_nmos w=40u l=0.13u ng=8
+xclock_st track_s clock_n common_s vss sg13_lv_nmos w=36u l=0.13u ng=8
+xclock_sh hold_s clock_p common_s vss sg13_lv_nmos w=36u l=0.13u ng=8
+xswitch_s common_s en tail_s vss sg13_lv_nmos w=64u l=0.13u ng=8
+xtail_s tail_s nbias vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+
+.ends divide_second
+
 .subckt prescaler vdd vss en tp tn nbias vbclk ck
 
 * tank coupling
@@ -10,69 +81,15 @@ xcouple_n tn clock_n cap_cmim w=8u l=8u
 xbias_p clock_p vbclk vss rsil w=0.5u l=350u
 xbias_n clock_n vbclk vss rsil w=0.5u l=350u
 
-* first divider, master latch
-* Tails are 24 units (about 1.1 mA) and the loads give about 0.5 V of swing.
-* The pairs are wide enough that the clock pair keeps 0.1 V at ss_cold.
-* One master load is made 4% longer on purpose. The simulator's devices are
-* silent, so a perfectly symmetric divider can sit balanced and never toggle.
-xload_1mp vdd m1_p vss rsil w=1u l=85u
-xload_1mn vdd m1_n vss rsil w=1u l=82u
-xtrack_1mp m1_n s1_n track_1m vss sg13_lv_nmos w=24u l=0.13u ng=8
-xtrack_1mn m1_p s1_p track_1m vss sg13_lv_nmos w=24u l=0.13u ng=8
-xhold_1mp m1_p m1_n hold_1m vss sg13_lv_nmos w=20u l=0.13u ng=8
-xhold_1mn m1_n m1_p hold_1m vss sg13_lv_nmos w=20u l=0.13u ng=8
-xclock_1mt track_1m clock_p common_1m vss sg13_lv_nmos w=18u l=0.13u ng=6
-xclock_1mh hold_1m clock_n common_1m vss sg13_lv_nmos w=18u l=0.13u ng=6
-xswitch_1m common_1m en tail_1m vss sg13_lv_nmos w=48u l=0.13u ng=8
-xtail_1m tail_1m nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=24
-
-* first divider, slave latch
-xload_1sp vdd s1_p vss rsil w=1u l=82u
-xload_1sn vdd s1_n vss rsil w=1u l=82u
-xtrack_1sp s1_n m1_p track_1s vss sg13_lv_nmos w=24u l=0.13u ng=8
-xtrack_1sn s1_p m1_n track_1s vss sg13_lv_nmos w=24u l=0.13u ng=8
-xhold_1sp s1_p s1_n hold_1s vss sg13_lv_nmos w=20u l=0.13u ng=8
-xhold_1sn s1_n s1_p hold_1s vss sg13_lv_nmos w=20u l=0.13u ng=8
-xclock_1st track_1s clock_n common_1s vss sg13_lv_nmos w=18u l=0.13u ng=6
-xclock_1sh hold_1s clock_p common_1s vss sg13_lv_nmos w=18u l=0.13u ng=6
-xswitch_1s common_1s en tail_1s vss sg13_lv_nmos w=48u l=0.13u ng=8
-xtail_1s tail_1s nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=24
+xfirst vdd vss en clock_p clock_n nbias s1_p s1_n divide_first
 
 * second divider clock coupling
-* A large coupling ratio matters here, because at ff_cold the rsil loads are
-* about 30% low and the first divider's swing drops with them.
 xcouple_2p s1_p clock2_p cap_cmim w=14u l=14u
 xcouple_2n s1_n clock2_n cap_cmim w=14u l=14u
 xbias_2p clock2_p vbclk vss rsil w=0.5u l=175u
 xbias_2n clock2_n vbclk vss rsil w=0.5u l=175u
 
-* second divider, master latch
-* Tails are 10 units, so the stack keeps about 0.25 V under the clock pair at
-* ss_hot. With 16 units the tails sat in triode there, the clock pair could
-* not turn its off side fully off, and the master lost its state in hold
-* while EN had nbias about 50 mV high.
-xload_2mp vdd m2_p vss rsil w=1u l=103u
-xload_2mn vdd m2_n vss rsil w=1u l=99u
-xtrack_2mp m2_n s2_n track_2m vss sg13_lv_nmos w=16u l=0.13u ng=4
-xtrack_2mn m2_p s2_p track_2m vss sg13_lv_nmos w=16u l=0.13u ng=4
-xhold_2mp m2_p m2_n hold_2m vss sg13_lv_nmos w=14u l=0.13u ng=4
-xhold_2mn m2_n m2_p hold_2m vss sg13_lv_nmos w=14u l=0.13u ng=4
-xclock_2mt track_2m clock2_p common_2m vss sg13_lv_nmos w=18u l=0.13u ng=6
-xclock_2mh hold_2m clock2_n common_2m vss sg13_lv_nmos w=18u l=0.13u ng=6
-xswitch_2m common_2m en tail_2m vss sg13_lv_nmos w=32u l=0.13u ng=8
-xtail_2m tail_2m nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=10
-
-* second divider, slave latch
-xload_2sp vdd s2_p vss rsil w=1u l=99u
-xload_2sn vdd s2_n vss rsil w=1u l=99u
-xtrack_2sp s2_n m2_p track_2s vss sg13_lv_nmos w=16u l=0.13u ng=4
-xtrack_2sn s2_p m2_n track_2s vss sg13_lv_nmos w=16u l=0.13u ng=4
-xhold_2sp s2_p s2_n hold_2s vss sg13_lv_nmos w=14u l=0.13u ng=4
-xhold_2sn s2_n s2_p hold_2s vss sg13_lv_nmos w=14u l=0.13u ng=4
-xclock_2st track_2s clock2_n common_2s vss sg13_lv_nmos w=18u l=0.13u ng=6
-xclock_2sh hold_2s clock2_p common_2s vss sg13_lv_nmos w=18u l=0.13u ng=6
-xswitch_2s common_2s en tail_2s vss sg13_lv_nmos w=32u l=0.13u ng=8
-xtail_2s tail_2s nbias vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+xsecond vdd vss en clock2_p clock2_n nbias s2_p s2_n divide_second
 
 * CML to CMOS
 * The converter is DC-coupled. An AC-coupled input starts far from its trip
