@@ -49,8 +49,10 @@ xload_mp vdd master_p vss rsil w=1u l=75u
 xload_mn vdd master_n vss rsil w=1u l=75u
 xtrack_mp master_n out_n track_m vss sg13_lv_nmos w=48u l=0.13u ng=8
 xtrack_mn master_p out_p track_m vss sg13_lv_nmos w=48u l=0.13u ng=8
-xhold_mp master_p master_n hold_m vss sg13_lv_nmos w=40u l=0.13u ng=8
-xhold_mn master_n master_p hold_m vss sg13_lv_nmos w=40u l=0.13u ng=8
+* wide hold pairs so that the 1 mV start-up offset grows in a few ns at
+* ss_cold_bcs with the tank at 0.3 V
+xhold_mp master_p master_n hold_m vss sg13_lv_nmos w=56u l=0.13u ng=8
+xhold_mn master_n master_p hold_m vss sg13_lv_nmos w=56u l=0.13u ng=8
 xclock_mt track_m clock_p common_m vss sg13_lv_nmos w=36u l=0.13u ng=8
 xclock_mh hold_m clock_n common_m vss sg13_lv_nmos w=36u l=0.13u ng=8
 xswitch_m common_m en tail_m vss sg13_lv_nmos w=64u l=0.13u ng=8
@@ -62,8 +64,8 @@ xload_sp vdd out_p vss rsil w=1u l=75u
 xload_sn vdd out_n vss rsil w=1u l=75u
 xtrack_sp out_n master_p track_s vss sg13_lv_nmos w=48u l=0.13u ng=8
 xtrack_sn out_p master_n track_s vss sg13_lv_nmos w=48u l=0.13u ng=8
-xhold_sp out_p out_n hold_s vss sg13_lv_nmos w=40u l=0.13u ng=8
-xhold_sn out_n out_p hold_s vss sg13_lv_nmos w=40u l=0.13u ng=8
+xhold_sp out_p out_n hold_s vss sg13_lv_nmos w=56u l=0.13u ng=8
+xhold_sn out_n out_p hold_s vss sg13_lv_nmos w=56u l=0.13u ng=8
 xclock_st track_s clock_n common_s vss sg13_lv_nmos w=36u l=0.13u ng=8
 xclock_sh hold_s clock_p common_s vss sg13_lv_nmos w=36u l=0.13u ng=8
 xswitch_s common_s en tail_s vss sg13_lv_nmos w=64u l=0.13u ng=8

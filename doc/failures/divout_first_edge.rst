@@ -1,13 +1,24 @@
 First DIVOUT edge is not a full count
 =====================================
 
-The ripple divider toggles on the rising edge of the stage before it, so
-every stage goes high on the first clock after EN and DIVOUT rises about
-3 ns after enable (trim bench at tt, schematic), long before a full count. A period taken from that edge,
-and the pulse that leaves with it while the VCO is still starting, would
-corrupt the trim readings.
+The ripple divider toggles on the rising edge of the stage before it. In the
+first cut EN low cleared every stage low, so every stage went high on the
+first clock after EN and DIVOUT rose about 3 ns after enable (trim bench at
+tt, schematic), long before a full count. The pulse that left with it came
+while the VCO was still starting (design review R11).
 
-Fix: the trim bench takes the DIVOUT period between falling edges, and the
-reading's pulse width from the last complete pulse after the first falling
-edge. The final run measures the last complete pulse and the 15 ns of gap
-before it.
+The trim bench was first made to take the DIVOUT period between falling
+edges, and the reading's pulse width from the last complete pulse after the
+first falling edge.
+
+Fix: div32 now clears every stage high. The chain counts down, so all ones is
+the count just after stage 5 has risen, and the next rising edge of sq comes
+on the 32nd ck edge after EN. sq and DIVOUT are therefore high while EN is
+low, fall after 16 ck cycles and rise after 32. In the master the NAND with
+run forces the output high, and in the slave the NOR with clear forces q_b
+low. The master keeper then holds the master node to match, so releasing EN
+with the clock high or low causes no extra toggle.
+
+In the chain bench (schematic) DIVOUT now rises at 33.8, 65.9 and 98.0 ns at
+tt and at 34.3, 65.0 and 95.7 ns at ss_cold_bcs, and the divider_block bench
+counts 32 ck edges before the first rising edge of sq.

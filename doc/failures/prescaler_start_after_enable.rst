@@ -18,5 +18,8 @@ Fix: the second divider's tails went down to 10 units, which leaves about
 0.25 V under its clock pair at ss_hot, and the converter is now DC-coupled (an
 NMOS pair with a PMOS mirror load on a 4-unit tail). In the chain bench (schematic)
 DIVOUT now falls first at 18.1 to 20.5 ns over the five corners, and the
-divider_block bench counts through a 66 mV nbias kick. The kick itself is
-still open (design review R7).
+divider_block bench counted through a 66 mV nbias kick. The kick itself is
+still open (design review R7). Since the bias cell is to drive nbias from a
+low impedance, the divider_block bench no longer copies the kick, and the
+prescaler is sized to divide with nbias at its DC value (see the note on the
+second divider where rsil is low).

@@ -1,0 +1,32 @@
+Second CML divider stopped where rsil is low
+============================================
+
+With nbias held at the IBIAS diode's value (no kick at EN) and symmetric
+dividers started by the bench kicks, the second divide-by-2 of the first cut
+never toggled at ss_cold_bcs. Its output stayed below 1 mV while its clock
+swung 0.36 to 0.47 V peak-to-peak differential, at 3.5 and 4.6 GHz with the
+tank at 0.3 and 0.45 V per side. At ff_cold it failed with the tank at 0.3 V
+(scratch prescaler runs beside the divider_block bench, schematic, not kept).
+In the whole macro it had only toggled at ss_cold_bcs while the nbias kick at
+EN lifted its tails (design review R13).
+
+Both corners have bcs resistors at -40 C, where rsil is 0.68 times nominal.
+With 10-unit tails and 99 um loads the second divider swung only about 0.19 V
+there, too little loop gain for its latches to regenerate. More tail current
+alone made it worse: with 14 units and the 18 um clock pair, the clock pair's
+overdrive grew and the 0.36 V clock no longer steered the tail. The prescaler
+also drew only 3.3 mA at tt, under its 4.5 to 6.5 mA budget.
+
+Fix: the second divider has 20-unit tails, 75 um loads, a 36 um clock pair
+that steers the whole tail with about 0.3 V of clock, 48 um data pairs and
+56 um hold pairs. The first divider went to 28 units on 72 um loads, for more
+clock into the second, with 56 um data pairs so that its clock pair keeps
+about 0.1 V at ss_hot. With 40 um hold pairs the second divider already
+divided everywhere, but at ss_cold_bcs with the tank at 0.3 V its 1 mV
+start-up offset took about 13 ns to grow to 0.3 V. The 56 um hold pairs bring
+that down to 3.5 ns.
+
+In the same scratch runs the prescaler then divides by exactly 4 at all eight
+corners and crossings, at 3.5, 4.0 and 4.6 GHz with 0.3 and 0.45 V per side,
+and draws 4.6 mA at tt. The divider_block bench prints both dividers'
+sensitivities beside the swing that each gets in the prescaler.
