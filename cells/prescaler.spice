@@ -1,4 +1,7 @@
 * prescaler: CML divide-by-4 from the tank, CML to CMOS clock
+* Both dividers are exactly symmetric. The simulator's devices are silent, so
+* every bench that holds them pushes a small charge into each master latch
+* as EN rises, and no offset belongs here.
 
 * first divide-by-2, clocked from the tank
 * The rsil loads run from 0.68 to 1.34 times nominal over the corners while

@@ -32,9 +32,9 @@ rbias nbias 0 1Meg
 xdiode nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 
 * tail gate load of the whole macro on nbias
-* nbias is held at the IBIAS diode's value with no kick at EN. The bias cell
-* drives the tails' gate line from a low impedance, so the divider must work
-* at its DC value.
+* No kick is put on nbias at EN. The bias cell is to drive the tails' gate
+* line from a low impedance at the IBIAS diode's value, so the divider must
+* work with nbias at its DC value.
 cgates nbias 0 13p
 xref vdd_ref_in 0 nbias vbclk ref_vbclk
 
@@ -136,7 +136,10 @@ meas tran ck_start when v(ck)=0.6 rise=5
 meas tran ck_last when v(ck)=0.6 rise=105
 let ck_ghz = 100/(ck_last - ck_start)/1e9
 
-* ck edges before the first rising edge of sq, a full count is 32
+* ck edges before the first rising edge of sq
+* A full count is 32. The converter gives its first edge as its tail turns
+* on, and it can come just before div32 leaves its clear, so 33 is also a
+* full count.
 let ck_wave = v(ck)
 let ck_samples = length(ck_wave)
 let ck_earlier = ck_wave[0,ck_samples-2]
@@ -309,7 +312,7 @@ foreach divider 1 2
       let fall_count = mean(falls)*length(falls)
       let last_rise = vecmax(moment*rises)
       let first_rise = vecmin(moment*rises + stop*(1 - rises))
-      let spacing = (last_rise - first_rise)/(rise_count - 1 + (rise_count lt 2))
+      let spacing = (last_rise - first_rise)/(rise_count - 1 + 2*(rise_count lt 1.5))
       let spacing_error = abs(spacing/period - 1)
       let window = (time ge start) * (time lt stop)
       let clock_in = clock*window

@@ -19,6 +19,14 @@ run forces the output high, and in the slave the NOR with clear forces q_b
 low. The master keeper then holds the master node to match, so releasing EN
 with the clock high or low causes no extra toggle.
 
-In the chain bench (schematic) DIVOUT now rises at 33.8, 65.9 and 98.0 ns at
-tt and at 34.3, 65.0 and 95.7 ns at ss_cold_bcs, and the divider_block bench
-counts 32 ck edges before the first rising edge of sq.
+The converter gives ck its first rising edge as its tail turns on, about
+0.6 ns after EN, close to the moment div32 leaves its clear. At tt the edge
+comes 60 ps after the clear is released and is counted (a scratch run of the
+divider_block deck, schematic). The divider_block bench sees 32 ck edges
+before the first rising edge of sq at ff_cold and 33 at ss_hot, where the
+first edge comes before the release. Either way the first edge of sq follows
+a full count. Note that the two events are close, so an edge that lands
+exactly on the release could leave stage 1 briefly undecided.
+
+In the chain bench (schematic) DIVOUT now rises at 33.6, 65.7 and 97.7 ns at
+tt and at 34.3, 65.0 and 95.7 ns at ss_cold_bcs.

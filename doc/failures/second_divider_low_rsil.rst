@@ -28,5 +28,20 @@ that down to 3.5 ns.
 
 In the same scratch runs the prescaler then divides by exactly 4 at all eight
 corners and crossings, at 3.5, 4.0 and 4.6 GHz with 0.3 and 0.45 V per side,
-and draws 4.6 mA at tt. The divider_block bench prints both dividers'
-sensitivities beside the swing that each gets in the prescaler.
+and draws 4.6 mA at tt. The smallest mean voltages across the stack while
+dividing, over 3.5 to 4.6 GHz and 0.3 to 0.45 V per side, are below (V,
+the tail column includes the EN switch).
+
+============  =======  =====  ==========  ==========  =====
+Corner        Divider  Load   Data pair   Clock pair  Tail
+============  =======  =====  ==========  ==========  =====
+ss_cold       first    0.25   0.49        0.16        0.15
+ss_cold       second   0.20   0.47        0.17        0.22
+ss_hot        first    0.36   0.42        0.10        0.16
+ss_hot        second   0.31   0.37        0.10        0.26
+ss_cold_bcs   first    0.19   0.50        0.22        0.14
+ss_cold_bcs   second   0.15   0.51        0.22        0.19
+============  =======  =====  ==========  ==========  =====
+
+The divider_block bench prints both dividers' sensitivities beside the swing
+that each gets in the prescaler.
