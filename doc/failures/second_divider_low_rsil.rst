@@ -44,4 +44,20 @@ ss_cold_bcs   second   0.15   0.51        0.22        0.19
 ============  =======  =====  ==========  ==========  =====
 
 The divider_block bench prints both dividers' sensitivities beside the swing
-that each gets in the prescaler.
+that each gets in the prescaler, as differential peak-to-peak mV at the clock
+pair gates (signoff sim of divider_block, schematic). The search steps by
+about 0.6, so each smallest swing is within one step of the true limit.
+
+============  =====  ===========  ============  ============  =============
+Corner        GHz    First, min   First, gets   Second, min   Second, gets
+============  =====  ===========  ============  ============  =============
+ss_hot        3.5    75           992           275           590
+ss_hot        4.0    87           983           156           533
+ss_hot        4.6    257          975           105           470
+ff_cold       3.5    239          911           271           460
+ff_cold       4.0    242          905           272           435
+ff_cold       4.6    241          898           274           412
+ss_cold_bcs   3.5    397          910           274           370
+ss_cold_bcs   4.0    396          906           275           354
+ss_cold_bcs   4.6    239          901           276           338
+============  =====  ===========  ============  ============  =============
