@@ -23,8 +23,9 @@ xe1n enn en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xe2p enb enn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xe2n enb enn vss vss sg13_lv_nmos w=4u l=0.13u
 
-* tail, 160 units, switch on the drain side
-xsw common enb tail vss sg13_lv_nmos w=200u l=0.13u ng=40
-xtail tail nbias vss vss sg13_lv_nmos w=640u l=0.5u ng=160
+* tail, 200 units (10 mA), switch on the drain side
+* 8 mA gave 220 mV at ss_cold_bcs, where the bcs rsil loads are lowest.
+xsw common enb tail vss sg13_lv_nmos w=250u l=0.13u ng=50
+xtail tail nbias vss vss sg13_lv_nmos w=800u l=0.5u ng=200
 
 .ends driver

@@ -40,28 +40,28 @@ xbiasc starve vss cap_cmim w=30u l=30u
 xd1p ramp1 sqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd1n ramp1 sqb foot1 vss sg13_lv_nmos w=4u l=0.13u
 xd1s foot1 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
-xd1c ramp1 vss cap_cmim w=2.79u l=2.79u
+xd1c ramp1 vss cap_cmim w=2.35u l=2.35u
 xd1ip stage1 ramp1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd1in stage1 ramp1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xd2p ramp2 stage1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd2n ramp2 stage1 foot2 vss sg13_lv_nmos w=4u l=0.13u
 xd2s foot2 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
-xd2c ramp2 vss cap_cmim w=2.79u l=2.79u
+xd2c ramp2 vss cap_cmim w=2.35u l=2.35u
 xd2ip stage2 ramp2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2in stage2 ramp2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xd3p ramp3 stage2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd3n ramp3 stage2 foot3 vss sg13_lv_nmos w=4u l=0.13u
 xd3s foot3 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
-xd3c ramp3 vss cap_cmim w=2.79u l=2.79u
+xd3c ramp3 vss cap_cmim w=2.35u l=2.35u
 xd3ip stage3 ramp3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd3in stage3 ramp3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 xd4p ramp4 stage3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd4n ramp4 stage3 foot4 vss sg13_lv_nmos w=4u l=0.13u
 xd4s foot4 starve vss vss sg13_lv_nmos w=12u l=0.5u ng=3
-xd4c ramp4 vss cap_cmim w=2.79u l=2.79u
+xd4c ramp4 vss cap_cmim w=2.35u l=2.35u
 xd4ip stage4 ramp4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd4in stage4 ramp4 vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -74,24 +74,26 @@ xdon delayn stage4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * supply and less when cold. That cancels the slowing of the plain gates at
 * 1.08 V and -40 C.
 xc1s ramp1 vss comp1 vdd sg13_lv_pmos w=2u l=0.13u
-xc1c comp1 vss cap_cmim w=2.36u l=2.36u
+xc1c comp1 vss cap_cmim w=2.05u l=2.05u
 xc2s ramp2 vss comp2 vdd sg13_lv_pmos w=2u l=0.13u
-xc2c comp2 vss cap_cmim w=2.36u l=2.36u
+xc2c comp2 vss cap_cmim w=2.05u l=2.05u
 xc3s ramp3 vss comp3 vdd sg13_lv_pmos w=2u l=0.13u
-xc3c comp3 vss cap_cmim w=2.36u l=2.36u
+xc3c comp3 vss cap_cmim w=2.05u l=2.05u
 xc4s ramp4 vss comp4 vdd sg13_lv_pmos w=2u l=0.13u
-xc4c comp4 vss cap_cmim w=2.36u l=2.36u
+xc4c comp4 vss cap_cmim w=2.05u l=2.05u
 
 * binary width caps
 * PMOS switches, which compensate like the caps above. Sized for code 0 under
 * 0.95 ns at ss and code 7 over 1.05 ns at ff, both at 1.2 V and 27 C, with
-* steps under 0.08 ns at ss (trim bench readings, schematic).
+* steps under 0.08 ns at ss (trim bench readings, schematic: ss code 0 at
+* 0.88 ns, ff code 7 at 1.09 ns, ss step 0.073 ns). The ramp MIMs were cut
+* once nbias lost its kick at EN, which had shortened every width by 5 to 10%.
 xb0s ramp1 wt0n bit0 vdd sg13_lv_pmos w=2u l=0.13u
-xb0c bit0 vss cap_cmim w=3.47u l=3.47u
+xb0c bit0 vss cap_cmim w=3.33u l=3.33u
 xb1s ramp2 wt1n bit1 vdd sg13_lv_pmos w=2u l=0.13u
-xb1c bit1 vss cap_cmim w=5.55u l=5.55u
+xb1c bit1 vss cap_cmim w=5.32u l=5.32u
 xb2s ramp3 wt2n bit2 vdd sg13_lv_pmos w=4u l=0.13u
-xb2c bit2 vss cap_cmim w=7.62u l=7.62u
+xb2c bit2 vss cap_cmim w=7.31u l=7.31u
 
 * pulse gate, nand3 and three inverters
 xpap nandp sqb vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -5,14 +5,24 @@ When EN closes the drain switches, every tail leaves triode and gives about a
 third of its channel charge to nbias. With about 14 pF of tail gate on the
 one-unit IBIAS diode, nbias rose by 72 mV within 1 ns of EN and was still
 8 mV high 39 ns later (scratch copy of the vco deck with nbias saved, tt,
-schematic). The tails surged with it. The vco bench then saw its final
-amplitude still moving by 1.27% (ss_cold) and 1.21% (ff_hot) over 40 to 50 ns
-and gave no start-up figure there, and the prescaler lost its count at ss_hot
-(see the prescaler note).
+schematic). The tails surged with it. In the vco bench at tt the supply
+current only came within 5% of its final value 43.7 ns after EN, and the tank
+amplitude overshot its final value by 33% (``signoff sim
+signoff/quietpulse.toml vco --corner tt`` with the first cut's bias cell and
+the settling figures added to the bench, schematic).
 
-Fix so far: the vco bench runs 80 ns, so its final amplitude is taken after
-nbias has settled (it then moves by 0.09 to 0.82% over the last 10 ns in the
-sign-off run, schematic), and the prescaler was made to count through the
-kick. The cause itself is open. A ten-unit nbias multiplier was reviewed and
-dropped because its ratio moves with supply and process (design review R7
-and R8).
+Fix: nbias is now driven by a buffer in the bias cell whose DC value is still
+the IBIAS diode's. A 40-unit shunt diode on nbias carries 2 mA and takes the
+kick away in about 0.7 ns. A PMOS source feeds it, and a tail-less error
+amplifier that compares nbias with the diode's voltage drives the PMOS gate,
+with a 0.6 pF MIM as the dominant pole. The first sizing of the amplifier
+had an offset of 2.6 mV sigma (bias_loop bench, 20 samples at tt), half of it
+from a small PMOS mirror. With the mirror at 12 um by 1 um it is 1.9 mV.
+
+With the buffer, nbias still peaks 25 to 62 mV above the diode for about a
+nanosecond, but the supply current is within 5% of its final value 1.5 to
+7.2 ns after EN and the amplitude overshoots by 0.8 to 1.1% at the five
+corners (vco bench, schematic, before the core was drawn). The vco bench
+prints both figures (settle_ns, overshoot_pct), and the bias_loop bench
+prints the buffer's phase margin at every corner. Both are rows of the
+sign-off.
