@@ -6,7 +6,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
-.PHONY: all requirements chain blocks crossings pytest signoff test clean
+.PHONY: all requirements layout chain blocks crossings pytest signoff test clean
 
 all: chain
 
@@ -15,11 +15,11 @@ requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # whole macro at typical, printing its figures
-chain: requirements
+chain: requirements layout
 	signoff sim signoff/quietpulse.toml chain --corner tt
 
 # block benches used while designing
-blocks: requirements
+blocks: requirements layout
 	signoff sim benches/blocks.toml bias_loop --corner tt
 	signoff sim benches/blocks.toml vco_block --corner tt
 	signoff sim benches/blocks.toml divider_block --corner tt
@@ -27,12 +27,12 @@ blocks: requirements
 
 # each block's bench and the trim bench at the crossings of the ranges, outside CI;
 # the logs land in build/crossings/ and doc/crossings.rst records them
-crossings: requirements
+crossings: requirements layout
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		for bench in $(BLOCK_BENCHES); do \
 			echo "== signoff sim benches/blocks.toml $$bench --corner $$corner"; \
-			signoff sim benches/blocks.toml $$bench --corner $$corner \
+			signoff sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
 				> build/crossings/$$bench.$$corner.log 2>&1; \
 			echo "exit $$?"; \
 			grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
@@ -42,7 +42,7 @@ crossings: requirements
 pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(SIGNED); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -54,6 +54,5 @@ clean:
 	rm -rf build
 
 # drawn VCO core: build/gds/vco_core.gds and its picture in doc/
-.PHONY: layout
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py

@@ -11,11 +11,12 @@ xrdn gaten vbdrv vss rsil w=0.5u l=300u
 
 * pair and loads
 * The pair is wide enough to steer most of the tail with 0.2 V on its gates.
-* 60 ohm rsil loads, 27 ohm a side with the 100 ohm load.
+* 65 ohm rsil loads, 28 ohm a side with the 100 ohm load. At ss_cold_bcs the
+* gates see only 0.18 V and the bcs rsil is 30% low, so every ohm counts there.
 xpp outn gatep common vss sg13_lv_nmos w=96u l=0.13u ng=24
 xpn outp gaten common vss sg13_lv_nmos w=96u l=0.13u ng=24
-xlp vdd outp vss rsil w=4u l=33u
-xln vdd outn vss rsil w=4u l=33u
+xlp vdd outp vss rsil w=4u l=36u
+xln vdd outn vss rsil w=4u l=36u
 
 * enable buffer
 xe1p enn en vdd vdd sg13_lv_pmos w=1u l=0.13u

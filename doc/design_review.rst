@@ -122,10 +122,8 @@ stands as it was. The kick stays open in signoff/pending.
        first 20 ns after EN, and the vco bench's final amplitude still moves
        by 0.9% over 40 to 50 ns at tt, close to the 1% that the bench accepts.
      - high
-     - Open. The candidate fixes are current steering of every tail while EN
-       is low (no charge is released, but the tails draw full current while
-       disabled) and a low-impedance nbias whose DC value is still the unit
-       diode's. Both change the plan and need their own review.
+     - Closed later by the nbias buffer (see Review of the first transistor
+       cut and Review of the nbias buffer below).
      - vco.amp_drift_pct and vco.startup_ns at every corner; the trim bench
        at ss_hot. Because of this kick the vco bench runs 80 ns rather than
        50 ns: at 50 ns its final amplitude still moved by 1.27% (ss_cold) and
@@ -164,14 +162,158 @@ stands as it was. The kick stays open in signoff/pending.
      - trim.width_ns at every corner, with the readings and the chosen width
        code printed beside it.
 
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as at a design review: every cell netlist, the
+benches, the measurements and the trim program, and the waveforms of one
+whole sign-off run. Trim-bench runs at the crossings of the specification's
+ranges were added. Each finding was mended as below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - When EN closes the tail switches the tails give channel charge back to
+       nbias. In the chain run at tt the supply current was 35 mA 3 ns after
+       EN and fell to 22 mA over about 20 ns, and the tank amplitude
+       overshot its final value by 31%. In the vco bench with the first
+       cut's bias cell the supply current came within 5% only 43.7 ns after
+       EN, with a 33% amplitude overshoot (tt, schematic).
+     - high
+     - nbias is driven by a buffer in the bias cell: a 40-unit shunt diode,
+       a PMOS source and a tail-less error amplifier that holds nbias at the
+       IBIAS diode's voltage. It was reviewed before it was built (R16 to
+       R18).
+     - Rows enable_settle (vco.settle_ns, at most 10 ns) and
+       enable_overshoot (vco.overshoot_pct, at most 10%) at every corner,
+       and nbias_loop (bias_loop.phase_margin_deg, at least 60 degrees).
+   * - R11
+     - div32 is a ripple counter that toggled every stage on the first clock
+       after its clear, so the first pulse left about 2.5 ns after EN while
+       the oscillator was still starting (450 mVpp against 340 mVpp later,
+       chain run at tt).
+     - medium
+     - EN low now sets every stage high. The counter counts down, so that
+       is the count just after stage 5 rises, and the first rising edge of
+       sq follows a full count of 32 ck cycles. DIVOUT and sq sit high while
+       EN is low.
+     - The trim bench's final run prints the first pulse's start, width,
+       amplitude and carrier (first_pulse_ns, first_width_ns,
+       first_out_mvpp, first_carrier_ghz) beside the last pulse's. At tt the
+       first pulse starts 33.2 ns after EN and equals the last one.
+   * - R12
+     - Each CML divider had one master load drawn 4% long so that the silent
+       simulator could start it, an offset in the product for the bench's
+       sake.
+     - low
+     - Both dividers are symmetric and are their own subcircuits. The
+       benches push 1.6 fC into one side of each master latch as EN rises,
+       as they do for the tank.
+     - divider_block prints each divider's smallest working input swing at
+       3.5, 4.0 and 4.6 GHz beside the swing it gets in the prescaler.
+       Recorded under Crossings.
+   * - R13
+     - At ss, 1.08 V, -40 C with bcs resistors and capacitors the second CML
+       divider stopped about 30 ns after EN and DIVOUT never rose again. It
+       had toggled only while R7's kick lifted its tail.
+     - high
+     - The second divider has 20-unit tails, 75 um loads and a 36 um clock
+       pair, and the first divider 28-unit tails, so both regenerate with
+       the low rsil of that crossing (failure note "Second CML divider stopped
+       where rsil is low").
+       The crossing is a corner (ss_cold_bcs) of the sign-off. Once the
+       divider counted there, the output row failed at that corner (220 mVpp
+       against 250 mV), so the driver tail went from 8 to 10 mA.
+     - Every row of signoff/quietpulse.toml at the corner ss_cold_bcs.
+   * - R14
+     - Width drift after trim of +19% at ss_cold (1.220 ns), and a step of
+       0.088 ns at ss.
+     - medium
+     - The drift came mostly from the delay chain: a 1 um switch above
+       each starving device set the ramp current, and a slow sense
+       inverter tripped late at low supply and cold (failure note "Pulse
+       width drifted from its trim point"). The switches are 4 um, the inverters 1u/1u, each
+       ramp has a MIM behind an always-on PMOS that cancels the gates'
+       supply slope, and the starving-gate filter follows nbias within
+       3.4 ns. The code range was then re-centred for the buffered nbias.
+     - trim.width_ns at every corner and crossing; the readings at codes 1
+       and 6 give the step at ss and ff.
+   * - R15
+     - The trim program refused a code given as a NumPy integer.
+     - low
+     - Any integral type is accepted. A bool, a float and text are still
+       refused.
+     - tests/test_trim.py (NumPy integer codes of every width, and bool,
+       float and text codes and readings that must fail).
+
+Review of the nbias buffer
+--------------------------
+
+The buffer for R7 was reviewed once before it was built, by a reader who had
+only the specification and the changed plan. The reader built the buffer from
+the plan's text with the kit's devices and a stand-in tail load, and ran
+operating points, AC loop gain, transients and 100-seed mismatch in ngspice
+at the ss, ff, sf, fs and tt corners with both supply and temperature ends.
+No circuit of the project was read in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - The amplifier's random offset moves every tail together and had no
+       place in the tail budget. With the plan's 6 um by 0.5 um mirror it
+       was 2.28 mV sigma at tt (100 seeds), half of it from the mirror, and
+       took the VCO tail's 3-sigma error from 6.4% to 8.5%.
+     - medium
+     - The mirror PMOS is 12 um by 1 um, as the reader proposed: 1.9 mV
+       sigma (bias_loop, 20 samples at tt, schematic). A wider 16 um by
+       4 um pair was also tried and dropped, because the reader showed its
+       systematic offset and headroom to be worse over the skew corners.
+     - bias_loop prints the offset (offset_mv) at every corner, and
+       leakage_mismatch runs the whole macro at 10 samples.
+   * - R17
+     - The plan promised a stability bench but listed none, and the vco row
+       did not name the settling figures.
+     - medium
+     - benches/bias_loop.sp loads nbias with every block that hangs on it,
+       measures the closed-loop response from the IBIAS pin and derives the
+       loop gain as H / (1 - H), because vref reaches only the amplifier's
+       other input. It prints the phase margin, a 10% reference step's
+       overshoot and the offset.
+     - Row nbias_loop at every corner; the vco bench's settle_ns and
+       overshoot_pct rows.
+   * - R18
+     - The buffer raises the noise on nbias about four times (137 uV rms
+       against 34 uV, 1 kHz to 10 GHz, tt), which the starved delay stages
+       turn into about 1.3 ps rms of width jitter.
+     - low
+     - No change to the circuit. The model's jitter estimate from .noise
+       must include the bias cell in the delay chain's deck.
+     - The model's jitter parameter, still to be built (signoff/pending).
+
 Runs that exist now
 -------------------
 
-The vco, chain and trim benches run in CI under ``signoff run`` at the five
-corners of the locked limits, and the trim bench also at 10 mismatch samples
-at tt. The block benches in benches/blocks.toml (vco_block, divider_block and
-output_block) are run by hand while designing and are not part of CI. Still to
-come are the runs at the crossings of the specification's ranges (slow process
-with low supply and cold, fast process with low supply and hot, resistors and
-capacitors against transistors), the model and its comparison with the
-transistors, and everything on the drawn VCO core.
+The bias_loop, vco, chain and trim benches run in CI under ``signoff run
+signoff/quietpulse.toml`` at the five corners of the locked limits and at the
+crossing ss_cold_bcs, every bench of the macro on the extracted VCO core, and
+the trim bench also at 10 mismatch samples at tt. ``signoff run
+signoff/vco_core.toml`` checks the drawn core (DRC, LVS, extraction) and
+trims the extracted core with its coil, bias and tank loads at the five
+corners. The block benches in benches/blocks.toml run by hand while
+designing, and once at the three crossings (``make crossings``, recorded
+under Crossings). Still to come are the model and its comparison with the
+transistors.
