@@ -19,8 +19,7 @@ from .trimbench import BenchError, simulate, trim_header
 from .waveform import WaveformError, column
 
 READING_CODES = (2, 13)
-# The bias kick at EN (design review R7) keeps the amplitude, and with it the
-# frequency, moving for tens of ns, so the carrier is read late in the record.
+# the carrier is read well after the tank and nbias settle, about 10 ns after EN
 STOP = 30e-9
 SETTLED = 15e-9
 LOADS = ("coil", "bias", "prescaler", "mixer")
