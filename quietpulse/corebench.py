@@ -6,7 +6,6 @@ The core comes from $SIGNOFF_NETLIST. The coil, the bias cell and the prescaler 
 mixer inputs that load the tank are the schematic cells.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,9 +13,8 @@ import numpy as np
 
 from . import measure, trim
 from .measure import MeasureError
-from .trim import TrimError
-from .trimbench import BenchError, simulate, trim_header
-from .waveform import WaveformError, column
+from .trimbench import bench_main, simulate, trim_header
+from .waveform import column
 
 READING_CODES = (2, 13)
 # the carrier is read well after the tank and nbias settle, about 10 ns after EN
@@ -127,18 +125,7 @@ def run(environment, root):
 
 
 def main():
-    root = Path.cwd().resolve()
-    try:
-        figures = run(os.environ, root)
-    except KeyError as error:
-        print(f"core: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    except (BenchError, MeasureError, TrimError, WaveformError, OSError) as error:
-        print(f"core: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("core", run)
 
 
 if __name__ == "__main__":

@@ -140,19 +140,24 @@ def run(environment, root):
     return figures
 
 
-def main():
+def bench_main(bench, run):
+    """Run a command bench from the project root and print its figures; 1 if it failed."""
     root = Path.cwd().resolve()
     try:
         figures = run(os.environ, root)
     except KeyError as error:
-        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        print(f"{bench}: {error.args[0]} is not set", file=sys.stderr)
         return 1
     except (BenchError, MeasureError, TrimError, WaveformError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return bench_main("trim", run)
 
 
 if __name__ == "__main__":
