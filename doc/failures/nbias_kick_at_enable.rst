@@ -19,10 +19,10 @@ with a 0.6 pF MIM as the dominant pole. The first sizing of the amplifier
 had an offset of 2.6 mV sigma (bias_loop bench, 20 samples at tt), half of it
 from a small PMOS mirror. With the mirror at 12 um by 1 um it is 1.9 mV.
 
-With the buffer, nbias still peaks 25 to 62 mV above the diode for about a
-nanosecond, but the supply current is within 5% of its final value 1.5 to
-7.2 ns after EN and the amplitude overshoots by 0.8 to 1.1% at the five
-corners (vco bench, schematic, before the core was drawn). The vco bench
-prints both figures (settle_ns, overshoot_pct), and the bias_loop bench
-prints the buffer's phase margin at every corner. Both are rows of the
-sign-off.
+With the buffer, nbias still peaks 22 to 59 mV above the diode for about a
+nanosecond, but the supply current is within 5% of its final value 6.0 to
+7.3 ns after EN and the tank amplitude overshoots by 0.99 to 1.29% at the five
+corners and ss_cold_bcs (vco bench in ``make signoff``, schematic with the
+extracted core). The vco bench prints both figures (settle_ns,
+overshoot_pct), and the bias_loop bench prints the buffer's phase margin,
+73.9 to 79.8 degrees. All three are rows of the sign-off.

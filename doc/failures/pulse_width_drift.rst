@@ -78,35 +78,27 @@ before. The envelope moved by -4.0% to +2.5%.
 Results
 -------
 
-Each corner was run alone with
-``signoff sim benches/blocks.toml trim --corner NAME --samples 0``
-(schematic). The readings are at 1.2 V and 27 C of the corner's process and
-passives.
+These changes were first sized while nbias still jumped at EN. The kick had
+made every width 5 to 10% shorter, and once nbias was buffered code 0 at ss
+came to about 0.99 ns at 1.2 V and 27 C, over the 0.95 ns that the trim range
+needs. The ramp MIMs went from 2.79 um to 2.35 um square and the
+compensation MIMs from 2.36 um to 2.05 um.
 
-===============  =======  =======  ========  ========  ========  =======  =========
-Corner           ft_code  wt_code  code 1    code 6    width_ns  out_mvpp leakage_db
-===============  =======  =======  ========  ========  ========  =======  =========
-tt               8        4        0.837 ns  1.162 ns  1.012     360      79.0
-ss_cold          5        2        0.961 ns  1.326 ns  1.115     296      74.4
-ss_hot           5        2        0.961 ns  1.326 ns  1.078     311      76.3
-ff_cold          11       6        0.774 ns  1.013 ns  1.057     355      77.9
-ff_hot           11       6        0.774 ns  1.013 ns  1.004     396      78.6
-ss_cold_bcs      12       2        0.939 ns  1.164 ns  failed    failed   failed
-ff_lowv_hot_bcs  11       6        0.774 ns  1.013 ns  0.970     306      78.8
-ff_lowv_hot_wcs  4        4        0.803 ns  1.182 ns  0.984     325      78.8
-===============  =======  =======  ========  ========  ========  =======  =========
+The widths below come from the trim bench in ``make signoff`` (schematic,
+extracted VCO core). The readings are at 1.2 V and 27 C of the corner's
+process and passives.
 
-From the readings, the steps are 0.073 ns at ss and 0.048 ns at ff, code 0
-at ss is 0.888 ns and code 7 at ff is 1.061 ns. At ss_cold_bcs the final run
-failed because the divider stopped after its first DIVOUT edge at code 12
-(design review R13), so no width was measured there. Its codes above are
-those the trim program picks from its two readings.
+============  =======  ========  ========  ========
+Corner        wt_code  code 1    code 6    width_ns
+============  =======  ========  ========  ========
+tt            4        0.819 ns  1.156 ns  1.057
+ss_cold       2        0.950 ns  1.314 ns  1.071
+ss_hot        2        0.950 ns  1.314 ns  1.039
+ff_cold       6        0.701 ns  1.021 ns  1.021
+ff_hot        6        0.701 ns  1.021 ns  1.037
+ss_cold_bcs   3        0.859 ns  1.182 ns  1.027
+============  =======  ========  ========  ========
 
-Open
-----
-
-The trim bench still sees the nbias kick at EN. Once nbias is buffered, the
-widths at the trim point will be about 10% longer at ss (output_block circuit
-with DC nbias against the trim bench, schematic), and code 0 at ss at 1.2 V
-and 27 C will then be near 0.99 ns. The code range must be checked again
-then.
+From the readings the step is 0.073 ns at ss and 0.064 ns at ff, code 0 at
+ss is 0.88 ns and code 7 at ff is 1.09 ns. The two other crossings are in the
+Crossings document.

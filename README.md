@@ -30,57 +30,78 @@ once in production by a trim program that reads DIVOUT and the pulse width.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/quietpulse.toml`
-on the schematic (no layout is drawn yet), over the five corners of the
-specification's limits and 10 fixed-seed mismatch samples at tt. Trim is done
-at 1.2 V and 27 C of each corner's process, and each row is then judged at its
-corner with the chosen codes.
+Every figure below comes from one run of `make signoff` (`signoff run
+signoff/quietpulse.toml`, then `signoff run signoff/vco_core.toml`), over the
+five corners of the specification's limits, the crossing ss_cold_bcs (ss,
+1.08 V, -40 C with bcs resistors and capacitors) and 10 fixed-seed mismatch
+samples at tt. Every block is simulated from its schematic except the VCO
+core, which is drawn and simulated from its extracted netlist (capacitance
+only) in every bench. Trim is done at 1.2 V and 27 C of each corner's
+process, and each row is then judged at its corner with the chosen codes.
+
+| Row | Limit | Worst | Where | Range | Source |
+|---|---|---|---|---|---|
+| Divide ratio, typical | 127.5 to 128.5 | 128.00 | tt | | schematic, extracted core |
+| Divide ratio | 127.5 to 128.5 | 128.00 | ff_cold | 128.00 | schematic, extracted core |
+| Carrier after trim | 3.88 to 4.12 GHz | 4.024 GHz | ss_cold | 3.992 to 4.024 GHz | schematic, extracted core |
+| Carrier after trim, core bench | 3.88 to 4.12 GHz | 3.990 GHz | tt | 3.990 to 4.009 GHz | extracted core with schematic loads |
+| Pulse width at half envelope after trim | 0.75 to 1.25 ns | 1.071 ns | ss_cold | 1.021 to 1.071 ns | schematic, extracted core |
+| Output, differential peak-to-peak | at least 250 mV | 261 mV | ss_cold_bcs | 261 to 418 mV | schematic, extracted core |
+| Carrier leakage between pulses | at least 30 dB | 75.9 dB | ss_hot | 75.9 to 82.2 dB | schematic, extracted core |
+| Carrier leakage, mismatch samples | at least 30 dB | 57.2 dB | tt sample 2 | 57.2 to 75.5 dB | schematic, extracted core |
+| Start-up to 90% of final amplitude | at most 20 ns | 3.37 ns | ss_hot | 2.31 to 3.37 ns | schematic, extracted core |
+| Supply power | at most 34 mW | 32.0 mW | tt | | schematic, extracted core |
+| Output -10 dB bandwidth (model) | at least 1.0 GHz | not built | | | |
+| Model against one transistor pulse | at most 10% | not built | | | |
+| Leakage, stretch | at least 40 dB | 75.9 dB | ss_hot | | schematic, extracted core |
+| First sidelobe, stretch (model) | at least 20 dB | not built | | | |
+
+The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Divide ratio, typical | 127.5 to 128.5 | 128.01 | tt | |
-| Divide ratio | 127.5 to 128.5 | 128.04 | ss_hot | 128.01 to 128.04 |
-| Carrier after trim | 3.88 to 4.12 GHz | 4.021 GHz | ss_cold | 3.992 to 4.021 GHz |
-| Pulse width at half envelope after trim | 0.75 to 1.25 ns | 1.220 ns | ss_cold | 0.982 to 1.220 ns |
-| Output, differential peak-to-peak | at least 250 mV | 293 mV | ss_cold | 293 to 393 mV |
-| Carrier leakage between pulses | at least 30 dB | 75.9 dB | ss_cold | 75.9 to 79.7 dB |
-| Carrier leakage, mismatch samples | at least 30 dB | 52.7 dB | tt sample 5 | 52.7 to 71.6 dB |
-| Start-up to 90% of final amplitude | at most 20 ns | 2.38 ns | ss_hot | 1.46 to 2.38 ns |
-| Supply power | at most 34 mW | 26.5 mW | tt | |
-| Output -10 dB bandwidth (model) | at least 1.0 GHz | not built | | |
-| Model against one transistor pulse | at most 10% | not built | | |
-| Leakage, stretch | at least 40 dB | 75.9 dB | ss_cold | |
-| First sidelobe, stretch (model) | at least 20 dB | not built | | |
+| nbias buffer phase margin (bias_loop) | at least 60 degrees | 73.9 degrees | ff_cold | 73.9 to 79.8 degrees |
+| Supply current within 5% of final after EN (vco) | at most 10 ns | 7.27 ns | ff_hot | 6.01 to 7.27 ns |
+| Tank amplitude overshoot after EN (vco) | at most 10% | 1.29% | ff_cold | 0.99 to 1.29% |
 
-The sign-off ends SIGNOFF OPEN. What is still open is listed in
-signoff/pending: the model and its rows, the drawn VCO core, the datasheet,
-two of the planted faults, the runs at the crossings of the specification's
-ranges and the bi-phase input.
+The first pulse leaves 32.0 to 36.3 ns after EN, once the oscillator and the
+bias have settled, and has the same width, amplitude and carrier as the later
+ones (trim bench, final run, first_* figures). The drawn core is 11592 um^2
+(vco_core.area_um2) with 572 fF of wiring capacitance over all its nets
+(vco_core.wiring_fF), 34 fF from each tank side to VSS. Its picture,
+doc/vco_core_layout.png, is written by layout/vco_core.py.
+
+`signoff run signoff/vco_core.toml` ends SIGNOFF PASS: DRC and LVS clean, the
+carrier row met at the five corners, and the planted layout fault caught.
+`signoff run signoff/quietpulse.toml` ends SIGNOFF OPEN. What is still open
+is listed in signoff/pending: the model and its two rows, the datasheet, the
+planted fault that must move the model's bandwidth row, and the bi-phase
+input.
+
+The crossings of the specification's ranges are recorded in
+doc/crossings.rst.
 
 ## Known weak spots
 
-- When EN rises, every tail leaves triode and pushes about 0.9 pC into nbias,
-  which rises by about 70 mV and is still 8 mV high 39 ns later at tt (design
-  review R7). Tail currents, and with them the first pulses after enable, are
-  off by more than 15% for the first 20 ns. The vco bench runs 80 ns so that
-  its final amplitude is taken after this.
-- The driver gates see 0.195 V peak differential at ss_cold against the
-  0.25 V aimed for, and the 160-unit driver tail carries about 7.2 mA rather
-  than 8 mA (output_block bench, schematic). The output still meets its row.
-- The first CML divider's tails keep only about 0.12 V at ss_hot (chain run
-  with the prescaler's nodes saved, schematic). It counts, but its margin was
-  not measured.
-- In the trim bench the width drifts by up to +19% from its trim point at ss,
-  1.08 V and -40 C, against the 10% budgeted for drift, which leaves 1.220 ns
-  against the 1.25 ns limit. The width step at ss is 0.088 ns, over the
-  0.08 ns budget.
+- The output's worst corner is the crossing ss_cold_bcs at 261 mV, 4% above
+  its row. There the bcs rsil loads are 30% low and the driver gates see only
+  about 0.18 V peak, so the pair does not switch fully.
+- Supply power at tt is 32.0 mW against 34 mW, after the driver tail went to
+  10 mA for that crossing and the nbias buffer added 2.1 mA.
+- When EN rises, nbias still jumps 22 to 59 mV above the reference for about
+  a nanosecond before the buffer's shunt takes the kick away (vco bench). The
+  supply current is within 5% 6 to 7.3 ns after EN.
+- The first CML divider's clock pairs keep about 0.10 V at ss_hot, and the
+  second divider gets only about 1.2 times its smallest working clock swing
+  at ss_cold_bcs (divider_block).
+- The width trim picks codes 2 to 6, and ff code 7 reaches only 1.09 ns
+  against the 1.05 ns the plan asks for at 1.2 V and 27 C.
 - The VCO tank carries two 290 ohm rsil that limit its swing to about 0.5 V a
-  side at tt (vco_block bench, schematic), so part of the 10 mA tail is spent
-  in them.
-- Each CML divider has one master load drawn 4% long on purpose. The
-  simulator's devices are silent, and a perfectly symmetric divider can sit at
-  its balanced point and never toggle.
-
+  side at tt, so part of the 10 mA tail is spent in them.
+- DIVOUT is high while EN is low, because the divider is held at the count
+  just after its output rises.
+- The bank's switch block is not mirrored exactly. bank3p has 32 fF and
+  bank3n 36 fF to VSS in the extraction.
 
 ## Pins
 
@@ -88,34 +109,41 @@ ranges and the bi-phase input.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
 | IBIAS | input | 50 uA reference current into the macro |
-| EN | input | high runs the macro; low opens every tail switch and clears the divider |
+| EN | input | high runs the macro; low opens every tail switch and holds the divider at the count just after DIVOUT rises, so the first pulse follows a full count after EN |
 | VTUNE | input | varactor control, 0.6 V |
 | FT3..FT0 | input | carrier trim code, a higher code gives a lower carrier |
 | WT2..WT0 | input | pulse width code, a higher code gives a wider pulse |
 | OUTP, OUTN | output | pulse output into 100 ohm differential |
-| DIVOUT | output | CMOS carrier / 128 for the trim program, into 2 pF |
+| DIVOUT | output | CMOS carrier / 128 for the trim program, into 2 pF; high while EN is low |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level quietpulse.spice |
-| benches/ | the sign-off testbenches (vco.sp, chain.sp, the shared harness.spice) and the block benches in benches/blocks/ |
-| quietpulse/ | measurements, the production trim program (`python3 -m quietpulse.trim`) and the bench scripts |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items (pending) |
+| layout/ | vco_core.py, the KLayout script that draws the VCO core from the kit's PCells |
+| benches/ | the sign-off testbenches (bias_loop.sp, vco.sp, chain.sp, the shared harness.spice), the block benches in benches/blocks/ and their configuration with the crossing corners (blocks.toml) |
+| quietpulse/ | measurements, the production trim program (`python3 -m quietpulse.trim`) and the bench scripts (trim and core benches) |
+| signoff/ | the sign-off configurations (quietpulse.toml for the macro, vco_core.toml for the drawn core), the locked limits and the list of open items (pending) |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review, simulation times and one note for each design failure met |
+| doc/ | the design review, the crossings, simulation times, the picture of the drawn core and one note for each design failure met |
 
 ## Running
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the sign-off tool installed on the
-design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, means
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 with NumPy and pytest (the make targets install
+requirements.txt), and `signoff`, the sign-off tool installed on the design
+machines. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending.
 
-The main job runs the whole macro at the typical corner and prints its
-figures:
+The VCO core's layout is drawn into build/gds/vco_core.gds, and its picture
+into doc/vco_core_layout.png, by
+
+    make layout
+
+The main job draws the core and runs the whole macro at the typical corner
+and prints its figures:
 
     make chain
 
@@ -123,7 +151,12 @@ The tests run pytest and then `signoff run` on each configuration in signoff/:
 
     make test
 
-The trim program takes two DIVOUT readings and two width readings, here the
-ones that the trim bench took at tt, and prints the codes (8 and 3 here):
+The block benches and the trim bench at the three crossings of the ranges
+run outside CI (about an hour on one core a run):
 
-    python3 -m quietpulse.trim --divout 2:33.33e6 13:29.67e6 --width 1:0.854e-9 6:1.229e-9
+    make crossings
+
+The trim program takes two DIVOUT readings and two width readings, here the
+ones that the trim bench took at tt, and prints the codes (7 and 4 here):
+
+    python3 -m quietpulse.trim --divout 2:32.881e6 13:29.793e6 --width 1:0.819e-9 6:1.156e-9
