@@ -230,7 +230,8 @@ ranges were added. Each finding was mended as below, and no limit was eased.
        where rsil is low").
        The crossing is a corner (ss_cold_bcs) of the sign-off. Once the
        divider counted there, the output row failed at that corner (220 mVpp
-       against 250 mV), so the driver tail went from 8 to 10 mA.
+       against 250 mV), so the driver tail went from 8 to 10 mA and its
+       loads from 60 to 65 ohm (261 mV).
      - Every row of signoff/quietpulse.toml at the corner ss_cold_bcs.
    * - R14
      - Width drift after trim of +19% at ss_cold (1.220 ns), and a step of
