@@ -1,0 +1,108 @@
+Crossings
+=========
+
+The specification's ranges allow corners that the five locked ones do not
+cover: slow transistors at low supply and cold with fast passives, and fast
+transistors at low supply and hot with either passive corner. Each block's
+bench and the trim bench were run once at each of them, outside CI, with the
+block benches' configuration, which defines the three corners:
+
+============================  =======  ======  =====  =========================
+Corner                        Process  Supply  Temp   Resistors and capacitors
+============================  =======  ======  =====  =========================
+ss_cold_bcs                   ss       1.08 V  -40 C  bcs
+ff_lowv_hot_bcs               ff       1.08 V  85 C   bcs
+ff_lowv_hot_wcs               ff       1.08 V  85 C   wcs
+============================  =======  ======  =====  =========================
+
+Every figure below comes from ``signoff sim benches/blocks.toml BENCH
+--corner CORNER --samples 0`` on the committed design, the commands that
+``make crossings`` runs one after the other. For these records each command
+ran in its own copy of the tree, so that several could run at once. Every
+block is simulated from its schematic and the VCO core from its extracted
+netlist. ss_cold_bcs is also a corner of signoff/quietpulse.toml, so CI holds
+every row there.
+
+Bias (bias_loop)
+----------------
+
+================  ============  ==============  =========  ==========
+Corner            Phase margin  Step overshoot  EN kick    Offset
+================  ============  ==============  =========  ==========
+ss_cold_bcs       76.3 deg      0.98%           21.3 mV    -0.88 mV
+ff_lowv_hot_bcs   76.3 deg      1.60%           40.0 mV    -1.63 mV
+ff_lowv_hot_wcs   78.4 deg      2.14%           40.5 mV    -1.64 mV
+================  ============  ==============  =========  ==========
+
+VCO (vco_block, code 8)
+-----------------------
+
+================  =========  ===========  ========  =========  =========  ===========
+Corner            Carrier    Amplitude    Start-up  Tail       Code 1     Code 14
+================  =========  ===========  ========  =========  =========  ===========
+ss_cold_bcs       4.109 GHz  0.90 V pk    2.50 ns   9.39 mA    4.379 GHz  3.929 GHz
+ff_lowv_hot_bcs   4.086 GHz  0.97 V pk    2.42 ns   10.24 mA   4.359 GHz  3.901 GHz
+ff_lowv_hot_wcs   3.816 GHz  0.93 V pk    2.71 ns   10.25 mA   4.101 GHz  3.626 GHz
+================  =========  ===========  ========  =========  =========  ===========
+
+The amplitude is peak differential. The largest pair drain-source voltage is
+1.01 V.
+
+Divider (divider_block)
+-----------------------
+
+The prescaler and div32 divide by 128 at 3.5, 4.0 and 4.6 GHz and with the
+weak 0.3 V tank at every crossing (range_ok = 1), and the first rising edge of
+sq comes 32 or 33 ck cycles after EN. The smallest clock swing at which each
+CML divider still divides is given beside the swing that it gets in the
+prescaler, both differential peak-to-peak at its clock gates. The search
+steps by about 0.6, so a smallest swing is known to within one step.
+
+================  =====  ==================  ==================  ==========
+Corner            Tank   First divider       Second divider      Prescaler
+================  =====  ==================  ==================  ==========
+ss_cold_bcs       3.5    397 / 910 mV        273 / 370 mV        4.01 mA
+ss_cold_bcs       4.0    397 / 906 mV        275 / 354 mV
+ss_cold_bcs       4.6    239 / 901 mV        276 / 338 mV
+ff_lowv_hot_bcs   3.5    88 / 900 mV         265 / 546 mV        4.54 mA
+ff_lowv_hot_bcs   4.0    44 / 892 mV         138 / 508 mV
+ff_lowv_hot_bcs   4.6    49 / 883 mV         151 / 466 mV
+ff_lowv_hot_wcs   3.5    108 / 975 mV        271 / 622 mV        4.52 mA
+ff_lowv_hot_wcs   4.0    156 / 964 mV        158 / 568 mV
+ff_lowv_hot_wcs   4.6    251 / 954 mV        73 / 506 mV
+================  =====  ==================  ==================  ==========
+
+The tank column is in GHz. The second divider's 1.2 times margin at
+ss_cold_bcs and 4.6 GHz is the smallest in the macro.
+
+Pulse path (output_block, code 4, tank stand-in)
+------------------------------------------------
+
+================  ========  =========  =========  ==========
+Corner            Width     Output     Leakage    Driver gate
+================  ========  =========  =========  ==========
+ss_cold_bcs       1.151 ns  276 mVpp   52.6 dB    175 mV pk
+ff_lowv_hot_bcs   0.933 ns  324 mVpp   79.7 dB    192 mV pk
+ff_lowv_hot_wcs   1.061 ns  312 mVpp   61.3 dB    191 mV pk
+================  ========  =========  =========  ==========
+
+This bench uses a fixed width code and an ideal tank stand-in, so its width
+is untrimmed. The trimmed rows come from the trim bench below.
+
+Whole macro after trim (trim)
+-----------------------------
+
+================  =======  =======  ========  ========  =========  ========  ========  ========  ===========
+Corner            ft_code  wt_code  Code 1    Code 6    Carrier    Width     Output    Leakage   First pulse
+================  =======  =======  ========  ========  =========  ========  ========  ========  ===========
+ss_cold_bcs       12       3        0.859 ns  1.182 ns  4.002 GHz  1.027 ns  261 mVpp  77.2 dB   36.3 ns
+ff_lowv_hot_bcs   11       6        0.701 ns  1.021 ns  4.000 GHz  0.999 ns  320 mVpp  79.3 dB   33.0 ns
+ff_lowv_hot_wcs   4        4        0.750 ns  1.111 ns  3.994 GHz  0.975 ns  327 mVpp  86.0 dB   33.2 ns
+================  =======  =======  ========  ========  =========  ========  ========  ========  ===========
+
+Code 1 and code 6 are the width readings at 1.2 V and 27 C. Every row of the
+specification holds at the three crossings. The output at ss_cold_bcs is the
+lowest of the macro. There the driver first gave 220 mVpp with an 8 mA tail
+and 60 ohm loads, and it was mended to a 10 mA tail and 65 ohm loads (design
+review R13). The second CML divider stopped there before it was mended, which
+is why that crossing is a corner of the sign-off.
