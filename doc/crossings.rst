@@ -59,7 +59,7 @@ prescaler, both differential peak-to-peak at its clock gates. The search
 steps by about 0.6, so a smallest swing is known to within one step.
 
 ================  =====  ==================  ==================  ==========
-Corner            Tank   First divider       Second divider      Prescaler
+Corner            GHz    First divider       Second divider      Prescaler
 ================  =====  ==================  ==================  ==========
 ss_cold_bcs       3.5    397 / 910 mV        273 / 370 mV        4.01 mA
 ss_cold_bcs       4.0    397 / 906 mV        275 / 354 mV
@@ -72,7 +72,7 @@ ff_lowv_hot_wcs   4.0    156 / 964 mV        158 / 568 mV
 ff_lowv_hot_wcs   4.6    251 / 954 mV        73 / 506 mV
 ================  =====  ==================  ==================  ==========
 
-The tank column is in GHz. The second divider's 1.2 times margin at
+The second divider's 1.2 times margin at
 ss_cold_bcs and 4.6 GHz is the smallest in the macro.
 
 Pulse path (output_block, code 4, tank stand-in)

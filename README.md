@@ -152,7 +152,7 @@ The tests run pytest and then `signoff run` on each configuration in signoff/:
     make test
 
 The block benches and the trim bench at the three crossings of the ranges
-run outside CI (about an hour on one core a run):
+run outside CI, one after the other, in about two hours:
 
     make crossings
 
