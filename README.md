@@ -94,8 +94,8 @@ doc/crossings.rst.
 - The first CML divider's clock pairs keep about 0.10 V at ss_hot, and the
   second divider gets only about 1.2 times its smallest working clock swing
   at ss_cold_bcs (divider_block).
-- The width trim picks codes 2 to 6, and ff code 7 reaches only 1.09 ns
-  against the 1.05 ns the plan asks for at 1.2 V and 27 C.
+- The width trim picks codes 2 to 6. At ff, code 7 reaches 1.09 ns at 1.2 V
+  and 27 C, only 0.04 ns above the 1.05 ns that the plan asks for.
 - The VCO tank carries two 290 ohm rsil that limit its swing to about 0.5 V a
   side at tt, so part of the 10 mA tail is spent in them.
 - DIVOUT is high while EN is low, because the divider is held at the count
