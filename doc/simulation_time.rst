@@ -3,8 +3,8 @@ Simulation time
 
 Every transient that carries the tank runs with trapezoidal integration and a
 4 ps maximum step, on one ngspice thread. The times below are wall-clock times
-of schematic runs on the 8-core design machine, measured while two or three
-other simulations ran beside them.
+on the 8-core design machine. The whole-macro benches simulate the extracted
+VCO core with every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -14,23 +14,30 @@ other simulations ran beside them.
      - Wall time
    * - chain bench at tt (``signoff sim signoff/quietpulse.toml chain --corner tt``)
      - 100 ns
-     - 3 min 8 s
+     - 2 min 55 s
    * - vco bench at tt
-     - 50 ns
-     - 1 min 44 s
+     - 80 ns
+     - about 1 min 30 s
+   * - bias_loop bench at tt
+     - AC sweep and 60 ns without the tank
+     - 10 s
    * - trim bench at tt (two readings and the final run)
-     - 64 + 64 + 60 ns
-     - 5 min 48 s
-   * - ``signoff run signoff/quietpulse.toml``, whole
-     - 5 corners, 10 mismatch samples, 1 fault
-     - 20 to 24 min (139 to 142 min of CPU time)
-   * - ``.ci/run`` on a fresh clone, whole
-     - the same, after pytest
-     - 25 min
+     - 64 + 64 + 72 ns
+     - 4 to 7 min, with other runs beside it
+   * - core bench at tt (``signoff sim signoff/vco_core.toml core --corner tt``)
+     - 3 x 30 ns
+     - 1 min 34 s
+   * - ``make signoff``: ``signoff run`` on signoff/quietpulse.toml (6 corners,
+       10 mismatch samples, 1 fault) and on signoff/vco_core.toml
+     - 
+     - 26 min 23 s (171 min of CPU time), with other runs beside it
+   * - ``.ci/run`` on a fresh clone with an empty HOME, whole
+     - the same, after pytest and ``make layout``
+     - 26 min 39 s (150 min of CPU time); the crossing runs shared the
+       machine for its first 15 minutes
 
-The vco bench has since grown to 80 ns, about 2.8 minutes at the same rate.
-One 100 ns run of the whole macro costs about 3 minutes, three times the
-estimate in the plan. The benches' time limits in signoff/quietpulse.toml are
-three to five times these runs (vco 10, chain 15 and trim 30 minutes). A whole
-sign-off run needs about 142 minutes of CPU time, which is about 75 minutes on
-a 2-core machine, inside CI's 120 minutes.
+A whole CI run needs about 150 minutes of CPU time, which is about 80 minutes
+on a 2-core machine, inside CI's 120 minutes. The benches' time limits in the
+configurations are three to five times these runs (bias_loop 5, vco 10,
+chain 15, trim 30 and core 20 minutes). The crossing runs (``make crossings``,
+15 runs) take about two hours one after the other and stay outside CI.
