@@ -20,8 +20,8 @@ xw2p wt2n wt2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xw2n wt2n wt2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * starving bias
-* The foot nodes kick the starving gates on every edge, and nbias alone is
-* too soft to hold them, so the gates get their own MIM. The 2.5 kohm feed
+* The foot nodes kick the starving gates on every edge. The gates get their
+* own MIM, so those kicks stay off nbias and the other tails. The 2.5 kohm feed
 * keeps the time constant near 3 ns, so the gates follow nbias as it settles
 * after EN rather than lagging it by tens of ns.
 xbiasr nbias starve vss rsil w=0.5u l=175u

@@ -32,9 +32,9 @@ rbias nbias 0 1Meg
 xdiode nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 
 * tail gate load of the whole macro on nbias
-* No kick is put on nbias at EN. The bias cell is to drive the tails' gate
-* line from a low impedance at the IBIAS diode's value, so the divider must
-* work with nbias at its DC value.
+* No kick is put on nbias at EN. The bias cell drives the tails' gate line
+* from a low impedance at the IBIAS diode's value, so the divider must work
+* with nbias at its DC value.
 cgates nbias 0 13p
 xref vdd_ref_in 0 nbias vbclk ref_vbclk
 
