@@ -6,7 +6,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
-.PHONY: all requirements layout chain blocks crossings pytest signoff test clean
+.PHONY: all requirements layout chain blocks crossings montecarlo pytest signoff test clean
 
 all: chain
 
@@ -38,6 +38,14 @@ crossings: requirements layout
 			grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 		done; \
 	done
+
+# the trim bench over 30 fixed-seed mismatch samples at tt, outside CI;
+# doc/montecarlo.rst is generated from its run folders
+MONTECARLO := signoff sim signoff/quietpulse.toml trim --corner tt --samples 30
+montecarlo: requirements layout
+	mkdir -p build
+	$(MONTECARLO) > build/montecarlo.log 2>&1; status=$$?; tail -3 build/montecarlo.log; exit $$status
+	$(PYTHON) -m quietpulse.montecarlo build/signoff/quietpulse.sim.trim/spec/trim "$(MONTECARLO)" > doc/montecarlo.rst
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests

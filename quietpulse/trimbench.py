@@ -140,7 +140,7 @@ def run(environment, root):
     return figures
 
 
-def bench_main(bench, run):
+def bench_main(bench, run, extra_errors=()):
     """Run a command bench from the project root and print its figures; 1 if it failed."""
     root = Path.cwd().resolve()
     try:
@@ -148,7 +148,7 @@ def bench_main(bench, run):
     except KeyError as error:
         print(f"{bench}: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, MeasureError, TrimError, WaveformError, OSError) as error:
+    except (BenchError, MeasureError, TrimError, WaveformError, OSError) + tuple(extra_errors) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

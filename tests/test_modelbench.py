@@ -1,0 +1,173 @@
+import numpy as np
+import pytest
+
+from quietpulse import modelbench, montecarlo, trim
+from quietpulse.measure import MeasureError
+from quietpulse.montecarlo import RecordError
+
+from signals import STEP, burst_train, trapezoid
+
+
+def test_code_sources_set_each_bit():
+    text = modelbench.code_sources("ft", [(0.0, 5), (10e-9, 10)], 4, 1.2)
+    lines = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith("V"))
+    # 5 = 0101 then 10 = 1010, so bit 0 falls and bit 1 rises at 10 ns
+    assert lines["VFT0"] == "ft0_source 0 pwl(0 1.2 1e-08 1.2 1.02e-08 0)"
+    assert lines["VFT1"] == "ft1_source 0 pwl(0 0 1e-08 0 1.02e-08 1.2)"
+    assert lines["VFT2"].startswith("ft2_source 0 pwl(0 1.2 ")
+    assert lines["VFT3"].endswith("1.02e-08 1.2)")
+
+
+def test_fixed_code_is_a_dc_source():
+    text = modelbench.code_sources("wt", [(0.0, 6)], 3, 1.08)
+    assert "VWT0 wt0_source 0 0" in text
+    assert "VWT1 wt1_source 0 1.08" in text
+    assert "VWT2 wt2_source 0 1.08" in text
+
+
+def test_square_source_falls_at_each_edge():
+    text = modelbench.square_source([10e-9, 42e-9], 1.2, high=16e-9)
+    points = [float(value) for value in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+    assert np.interp(10.3e-9, times, levels) == 0.0
+    assert np.interp(30e-9, times, levels) == 1.2
+    assert np.interp(50e-9, times, levels) == 0.0
+
+
+def stepped_tank(frequencies):
+    time = np.arange(0.0, modelbench.SWEEP_START + len(frequencies) * modelbench.CODE_STEP, STEP)
+    step_index = np.clip(((time - modelbench.SWEEP_START) // modelbench.CODE_STEP).astype(int) + 0, 0, None)
+    step_index = np.minimum(step_index, len(frequencies) - 1)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[step_index]) * STEP
+    return {"time": time, "tank": np.sin(phase)}
+
+
+def test_carrier_sweep_reads_each_code():
+    frequencies = [4.3e9 - 0.036e9 * code for code in range(trim.FREQUENCY_CODES)]
+    carriers = modelbench.carrier_sweep(stepped_tank(frequencies))
+    for code, frequency in enumerate(frequencies):
+        assert carriers[code] == pytest.approx(frequency, rel=2e-4)
+
+
+def width_train(widths, carrier=4.0e9):
+    time = np.arange(0.0, modelbench.FIRST_EDGE + len(widths) * modelbench.WIDTH_PERIOD, STEP)
+    envelope = sum(trapezoid(time, modelbench.FIRST_EDGE + code * modelbench.WIDTH_PERIOD + 0.4e-9, width,
+                             100e-12) for code, width in enumerate(widths))
+    return {"time": time, "out": 0.2 * envelope * np.sin(2 * np.pi * carrier * time)}
+
+
+def test_width_sweep_reads_each_code():
+    widths = [0.75e-9 + 0.07e-9 * code for code in range(trim.WIDTH_CODES)]
+    found = modelbench.width_sweep(width_train(widths), 4.0e9)
+    # the envelope's half-height points move by up to 15 ps with the carrier phase at the edges
+    for code, width in enumerate(widths):
+        assert found[code] == pytest.approx(width, abs=20e-12)
+
+
+def test_width_sweep_missing_pulse_fails():
+    widths = [1.0e-9] * trim.WIDTH_CODES
+    table = width_train(widths)
+    late = table["time"] > modelbench.FIRST_EDGE + 3 * modelbench.WIDTH_PERIOD
+    table["out"] = np.where(late & (table["time"] < modelbench.FIRST_EDGE + 4 * modelbench.WIDTH_PERIOD),
+                            0.0, table["out"])
+    with pytest.raises(MeasureError):
+        modelbench.width_sweep(table, 4.0e9)
+
+
+@pytest.mark.parametrize("rise, fall", [(80e-12, 200e-12), (200e-12, 80e-12)])
+def test_edges_of_an_unequal_trapezoid(rise, fall):
+    # linear edges of length L span 0.8 L from 10 to 90%
+    time = np.arange(0.0, 20e-9, 1e-12)
+    lead, trail = 8e-9, 9e-9
+    envelope = np.clip((time - lead) / (rise / 0.8) + 0.5, 0, 1) - np.clip((time - trail) / (fall / 0.8) + 0.5, 0, 1)
+    measured_rise, measured_fall = modelbench.edges(time, envelope, (lead, trail), 1.0)
+    assert measured_rise == pytest.approx(rise, abs=2e-12)
+    assert measured_fall == pytest.approx(fall, abs=2e-12)
+
+
+def test_edges_above_a_leakage_base():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    envelope = 0.2 + 0.8 * (np.clip((time - 8e-9) / 0.125e-9 + 0.5, 0, 1) - np.clip((time - 9e-9) / 0.125e-9 + 0.5, 0, 1))
+    rise, fall = modelbench.edges(time, envelope, (8e-9, 9e-9), 1.0, 0.2)
+    assert rise == pytest.approx(100e-12, abs=2e-12)
+    assert fall == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_pulse_parameters_of_a_known_train():
+    time, out = burst_train(width=1.0e-9, starts=modelbench.CORNER_EDGES, leakage=10 ** (-40 / 20),
+                            stop=modelbench.CORNER_STOP)
+    table = {"time": time, "out": out, "tank": np.sin(2 * np.pi * 4.0e9 * time)}
+    figures = modelbench.pulse_parameters(table, 1.2)
+    assert figures["carrier_hz"] == pytest.approx(4.0e9, rel=1e-4)
+    assert figures["width_s"] == pytest.approx(1.0e-9, abs=10e-12)
+    assert figures["amplitude_v"] == pytest.approx(0.2, rel=0.02)
+    assert figures["leakage_db"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_switching_point_of_an_inverter_sweep():
+    hold = np.linspace(0, 1.2, 601)
+    stage = 1.2 / (1 + np.exp((hold - 0.55) / 0.02))
+    assert modelbench.ramp_switching_point({"time": hold, "v(xformer.stage1)": stage}, 1.2) == pytest.approx(
+        0.55, abs=1e-3)
+
+
+def test_switching_point_must_be_single():
+    hold = np.linspace(0, 1.2, 601)
+    stage = 0.6 + 0.5 * np.cos(12 * hold)
+    with pytest.raises(MeasureError):
+        modelbench.ramp_switching_point({"time": hold, "v(xformer.stage1)": stage}, 1.2)
+
+
+def test_hold_current_from_log(tmp_path):
+    log = tmp_path / "noise_hold.log"
+    log.write_text("Circuit: x\nhold_current = -0.000149618\nNo. of Data Rows : 321\n")
+    assert modelbench.hold_current(log) == pytest.approx(149.618e-6)
+    log.write_text("Circuit: x\nhold_current = \n")
+    with pytest.raises((MeasureError, ValueError)):
+        modelbench.hold_current(log)
+    log.write_text("Circuit: x\n")
+    with pytest.raises(MeasureError):
+        modelbench.hold_current(log)
+
+
+# mismatch record
+
+def write_sample(folder, number, figures):
+    run = folder / f"tt_sample_{number}"
+    run.mkdir()
+    (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_record_statistics(tmp_path):
+    for number, width in enumerate([1.0, 1.2, 1.1], start=1):
+        write_sample(tmp_path, number, {"width_ns": width, "ft_code": 7, "wt_code": 3 + number % 2})
+    (tmp_path / "tt").mkdir()
+    samples = montecarlo.read_samples(tmp_path)
+    assert sorted(samples) == [1, 2, 3]
+    low, mean, spread, high = montecarlo.statistics([samples[n]["width_ns"] for n in samples])
+    assert (low, high) == (1.0, 1.2)
+    assert mean == pytest.approx(1.1)
+    assert spread == pytest.approx(0.1)
+    text = montecarlo.report(samples, "signoff sim x")
+    assert "code 3 in 1, code 4 in 2 of 3 samples" in text
+
+
+def test_record_garbled_line_fails(tmp_path):
+    write_sample(tmp_path, 1, {"width_ns": "1.0"})
+    (tmp_path / "tt_sample_1" / "command.log").write_text("width_ns = 1.0\nwidth_ns is 1.1\n")
+    with pytest.raises(RecordError):
+        montecarlo.read_samples(tmp_path)
+
+
+def test_record_unfinished_sample_fails(tmp_path):
+    write_sample(tmp_path, 1, {"width_ns": 1.0})
+    (tmp_path / "tt_sample_2").mkdir()
+    with pytest.raises(RecordError):
+        montecarlo.read_samples(tmp_path)
+
+
+def test_record_needs_samples(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(RecordError):
+        montecarlo.read_samples(tmp_path)
