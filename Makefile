@@ -6,7 +6,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
-.PHONY: all requirements layout chain blocks crossings pytest signoff test clean
+.PHONY: all requirements layout chain blocks crossings pytest signoff test datasheet clean
 
 all: chain
 
@@ -49,6 +49,11 @@ signoff: layout
 	done
 
 test: pytest signoff
+
+# the datasheet's plots in doc/plots/, drawn from the sign-off run's outputs;
+# it needs a finished make signoff and runs no simulation itself
+datasheet: requirements
+	$(PYTHON) doc/plots.py build/signoff/quietpulse
 
 clean:
 	rm -rf build
