@@ -302,19 +302,25 @@ No circuit of the project was read in that review.
        turn into about 1.3 ps rms of width jitter.
      - low
      - No change to the circuit. The model's jitter estimate from .noise
-       must include the bias cell in the delay chain's deck.
-     - The model's jitter parameter, still to be built (signoff/pending).
+       includes the bias cell, the pulse former and the driver on nbias. It
+       gives 1.2 ps rms at tt.
+     - model.trail_jitter_noise_estimate_fs at every corner (model bench,
+       described under Model of the output).
 
-Runs that exist now
--------------------
+Runs that cover the findings
+----------------------------
 
-The bias_loop, vco, chain and trim benches run in CI under ``signoff run
-signoff/quietpulse.toml`` at the five corners of the locked limits and at the
-crossing ss_cold_bcs, every bench of the macro on the extracted VCO core, and
-the trim bench also at 10 mismatch samples at tt. ``signoff run
-signoff/vco_core.toml`` checks the drawn core (DRC, LVS, extraction) and
-trims the extracted core with its coil, bias and tank loads at the five
-corners. The block benches in benches/blocks.toml run by hand while
-designing, and once at the three crossings (``make crossings``, recorded
-under Crossings). Still to come are the model and its comparison with the
-transistors.
+A figure named bench.figure under "Covered by" is printed by that bench in
+``signoff run signoff/quietpulse.toml``, which CI runs at the five corners of
+the locked limits and at the crossing ss_cold_bcs, every bench on the
+extracted VCO core, and the trim bench also at 10 mismatch samples at tt. A
+row name (nbias_loop, enable_settle, enable_overshoot) is a row of that
+configuration. ``signoff run signoff/vco_core.toml`` checks the drawn core
+(DRC, LVS, extraction) and trims the extracted core with its coil, bias and
+tank loads at the five corners. The block benches output_block, vco_block and
+divider_block are in benches/blocks.toml and run outside CI, by ``make
+blocks`` at tt and by ``make crossings`` at the three crossings (recorded
+under Crossings). The model bench prints the model's parameters, its
+-10 dB band and sidelobe at every corner, and at tt compares the model with
+one transistor pulse (see Model of the output). Test files are pytest, run by
+``make test`` before sign-off.

@@ -52,9 +52,9 @@ at its corner, through the same models, header and cells that sign-off uses.
        code steps from 0 to 15, 3 ns a code, and the carrier is read over the
        last 2 ns of each step.
    * - width at every code
-     - The same blocks at 1.2 V and 27 C, SQ from a copy of div32's output
-       inverter rising every 12 ns, the width code stepping from 0 to 7
-       between pulses.
+     - The same blocks at 1.2 V and 27 C at frequency code 8, SQ from a copy
+       of div32's output inverter rising every 12 ns, the width code stepping
+       from 0 to 7 between pulses. This deck runs beside the carrier sweep.
    * - trim codes
      - The product trim program, from the tank frequency / 128 at codes 2
        and 13 and from the widths at codes 1 and 6, as the trim bench reads
@@ -72,10 +72,17 @@ at its corner, through the same models, header and cells that sign-off uses.
        simulated.
 
 div32 is left out of the block decks. At tt the bench also runs the whole
-macro once with the same codes (the trim bench's deck) and compares the
-model's -10 dB bandwidth with that of the spectrum of its last pulse
-(agreement_pct). It prints that pulse's own first sidelobe beside the
+macro once with the same codes (the trim bench's deck, 42 ns, up to its first
+pulse, which the trim bench shows to be settled) and compares the model's
+-10 dB bandwidth with that of the spectrum of that pulse (agreement_pct). It
+prints the pulse's own first sidelobe (macro_sidelobe_db) beside the
 model's.
+
+A pulse's measured width moves by up to about 0.04 ns with the carrier phase
+at its edges (width sweeps at tt with pulses 12 and 16 ns apart). In the
+macro that phase is fixed, because SQ comes from the carrier, but the block
+decks drive SQ from a free source, so the model bench's width readings and
+its chosen width code can differ from the trim bench's by that much.
 
 Jitter estimate from .noise
 ---------------------------

@@ -207,10 +207,15 @@ def new_figure(title, source):
     return figure, axes
 
 
-def finish(figure, axes, legend=True):
-    if legend:
+def finish(figure, axes, legend=True, outside=False):
+    right = 0.97
+    if legend and outside:
+        # the code sweeps fill the whole plot, so their legend goes beside it
+        axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), framealpha=0.9)
+        right = 0.76
+    elif legend:
         axes.legend(fontsize=7, loc="best", framealpha=0.9)
-    figure.subplots_adjust(left=0.11, right=0.97, top=0.91, bottom=0.2)
+    figure.subplots_adjust(left=0.11, right=right, top=0.91, bottom=0.2)
     return figure
 
 
@@ -300,17 +305,17 @@ def code_plot(run, corners, sweep, chosen, at_corner, count, quantity, unit, ban
         axes.plot(figures.code(chosen, count), figures[at_corner], color=colours[corner], marker="D",
                   markersize=6, markeredgecolor="black", markeredgewidth=0.6, linestyle="none")
     axes.plot([], [], color="0.6", marker="D", markersize=6, markeredgecolor="black", markeredgewidth=0.6,
-              linestyle="none", label="chosen code, at the corner")
+              linestyle="none", label="chosen code")
     axes.set_xticks(codes)
     axes.set_xlabel(label, fontsize=8)
     axes.set_ylabel(f"{quantity} ({unit})", fontsize=8)
-    return finish(figure, axes)
+    return finish(figure, axes, outside=True)
 
 
 def startup_plot(run, corners, values):
     figure, axes = new_figure(
         "Tank amplitude after EN",
-        f"{MACRO_SOURCE}, vco bench at each corner; half-cycle peaks, "
+        f"{MACRO_SOURCE}, vco bench at each corner (codes FT 8, WT 4, untrimmed); half-cycle peaks, "
         "markers at the sign-off start-up time (90% of final)")
     colours = corner_colours(corners)
     for corner in corners:

@@ -27,17 +27,30 @@ VCO core with every other block from its schematic.
    * - core bench at tt (``signoff sim signoff/vco_core.toml core --corner tt``)
      - 3 x 30 ns
      - 1 min 34 s
-   * - ``make signoff``: ``signoff run`` on signoff/quietpulse.toml (6 corners,
-       10 mismatch samples, 1 fault) and on signoff/vco_core.toml
+   * - model bench at tt (carrier and width sweeps side by side, the pulse at
+       the corner beside the whole macro, then the .noise decks)
+     - 60 and 98 ns, then 46 and 42 ns
+     - 8 min 38 s, with the mismatch record and a sign-off run beside it
+   * - ``make signoff`` before the model bench: ``signoff run`` on
+       signoff/quietpulse.toml (6 corners, 10 mismatch samples, 1 fault) and
+       on signoff/vco_core.toml
      - 
      - 26 min 23 s (171 min of CPU time), with other runs beside it
-   * - ``.ci/run`` on a fresh clone with an empty HOME, whole
+   * - ``.ci/run`` on a fresh clone with an empty HOME, before the model bench
      - the same, after pytest and ``make layout``
      - 26 min 39 s (150 min of CPU time); the crossing runs shared the
        machine for its first 15 minutes
+   * - ``make signoff`` with the model bench and its fault
+     - 
+     - 49 min 38 s, of which the rows took 39 min 22 s and the two faults
+       8 min 19 s; the mismatch record ran beside it on three cores for its
+       first 50 minutes
+   * - ``make montecarlo`` (the trim bench at tt and 30 mismatch samples)
+     - 31 x (64 + 64 + 72 ns)
+     - about 90 min on three cores, beside other runs
 
-A whole CI run needs about 150 minutes of CPU time, which is about 80 minutes
-on a 2-core machine, inside CI's 120 minutes. The benches' time limits in the
+The model bench runs two ngspice processes at a time during its sweeps, and
+at tt while the whole macro runs. The benches' time limits in the
 configurations are three to five times these runs (bias_loop 5, vco 10,
-chain 15, trim 30 and core 20 minutes). The crossing runs (``make crossings``,
+chain 15, trim 30, model 30 and core 20 minutes). The crossing runs (``make crossings``,
 15 runs) take about two hours one after the other and stay outside CI.

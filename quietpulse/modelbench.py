@@ -9,14 +9,12 @@ with that of one transistor pulse.
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import measure, model, trim
 from .measure import MeasureError
 from .model import ModelError
-from .trimbench import BenchError, READINGS, FINAL_STOP, TRIM_TEMP, TRIM_VDD, bench_main, simulate, trim_header
+from .trimbench import READINGS, TRIM_VDD, bench_main, simulate, simulate_together, trim_header
 from .trimbench import deck as macro_deck
-from .waveform import column, read_table, uniform
+from .waveform import column, uniform
 
 EDGE = 50e-12
 # Code pins and the SQ driver's input step in 200 ps. With 50 ps steps the
@@ -28,9 +26,11 @@ SWEEP_START = 12e-9
 CODE_STEP = 3e-9
 CODE_READ = 2e-9
 
-# width sweep, one width code a pulse
+# width sweep, one width code a pulse at a mid-bank carrier code, so that it
+# can run beside the carrier sweep
 WIDTH_PERIOD = 12e-9
 FIRST_EDGE = 10e-9
+WIDTH_SWEEP_CODE = 8
 
 # pulses at the corner, a full 32 ns apart
 CORNER_EDGES = (10e-9, 42e-9)
@@ -38,6 +38,9 @@ CORNER_STOP = 46e-9
 CARRIER_SPAN = (14e-9, 40e-9)
 
 NOISE_BAND = (1e3, 100e9)
+
+# the whole macro at tt, up to its first pulse, which has settled (trim bench)
+MACRO_STOP = 42e-9
 PULSE_MARGIN = 4e-9
 
 
@@ -343,37 +346,40 @@ def run(environment, root):
     trim_conditions = trim_header(header)
     figures = {}
 
-    # carrier at every code, at 1.2 V and 27 C
+    # carrier at every code and width at every code, at 1.2 V and 27 C
     schedule = [(0.0, 0)] + [(SWEEP_START + code * CODE_STEP, code) for code in range(1, trim.FREQUENCY_CODES)]
-    stop = SWEEP_START + trim.FREQUENCY_CODES * CODE_STEP
-    table = simulate(folder, "carrier_codes", pulse_path_deck(
-        trim_conditions, netlist, "carrier_codes", TRIM_VDD, schedule, [(0.0, 0)], [], stop, saves="tank"))
-    carriers = carrier_sweep(table)
-    for code, carrier in carriers.items():
-        figures[f"carrier_ft{code}_ghz"] = carrier / 1e9
-    readings = [(code, carriers[code] / trim.DIVIDE_RATIO) for code, _ in READINGS]
-    ft_code = trim.frequency_code(readings)
-
-    # width at every code, at 1.2 V and 27 C
+    carrier_stop = SWEEP_START + trim.FREQUENCY_CODES * CODE_STEP
     width_schedule = [(0.0, 0)] + [(FIRST_EDGE + (code - 0.25) * WIDTH_PERIOD, code)
                                    for code in range(1, trim.WIDTH_CODES)]
     square_edges = [FIRST_EDGE + code * WIDTH_PERIOD for code in range(trim.WIDTH_CODES)]
-    stop = square_edges[-1] + 4e-9
-    table = simulate(folder, "width_codes", pulse_path_deck(
-        trim_conditions, netlist, "width_codes", TRIM_VDD, [(0.0, ft_code)], width_schedule, square_edges,
-        stop, high=0.5 * WIDTH_PERIOD))
-    widths = width_sweep(table, carriers[ft_code])
+    carrier_table, width_table = simulate_together(folder, [
+        ("carrier_codes", pulse_path_deck(trim_conditions, netlist, "carrier_codes", TRIM_VDD, schedule,
+                                          [(0.0, 0)], [], carrier_stop, saves="tank")),
+        ("width_codes", pulse_path_deck(trim_conditions, netlist, "width_codes", TRIM_VDD,
+                                        [(0.0, WIDTH_SWEEP_CODE)], width_schedule, square_edges,
+                                        square_edges[-1] + 4e-9, high=0.5 * WIDTH_PERIOD)),
+    ])
+    carriers = carrier_sweep(carrier_table)
+    widths = width_sweep(width_table, carriers[WIDTH_SWEEP_CODE])
+    for code, carrier in carriers.items():
+        figures[f"carrier_ft{code}_ghz"] = carrier / 1e9
     for code, width in widths.items():
         figures[f"width_wt{code}_ns"] = width * 1e9
+
+    # trim program on the readings that the trim bench takes
+    ft_code = trim.frequency_code([(code, carriers[code] / trim.DIVIDE_RATIO) for code, _ in READINGS])
     wt_code = trim.width_code([(code, widths[code]) for _, code in READINGS])
     figures["ft_code"] = ft_code
     figures["wt_code"] = wt_code
 
-    # the pulse at the corner with the chosen codes
-    table = simulate(folder, "corner_pulse", pulse_path_deck(
-        header, netlist, "corner_pulse", vdd, [(0.0, ft_code)], [(0.0, wt_code)], list(CORNER_EDGES),
-        CORNER_STOP))
-    pulse = pulse_parameters(table, vdd)
+    # the pulse at the corner with the chosen codes, and at tt the whole macro
+    decks = [("corner_pulse", pulse_path_deck(header, netlist, "corner_pulse", vdd, [(0.0, ft_code)],
+                                              [(0.0, wt_code)], list(CORNER_EDGES), CORNER_STOP))]
+    macro = f"macro_ft{ft_code}_wt{wt_code}"
+    if corner == "tt":
+        decks.append((macro, macro_deck(header, netlist, root, ft_code, wt_code, MACRO_STOP, macro)))
+    tables = simulate_together(folder, decks)
+    pulse = pulse_parameters(tables[0], vdd)
     jitter, switching_point, current = jitter_estimate(folder, header, netlist, vdd, wt_code, pulse["width_s"])
 
     parameters = model.Parameters(
@@ -403,11 +409,9 @@ def run(environment, root):
     figures["psd_noise_like_dbm_mhz"] = result.noise_like_dbm_per_mhz
     figures["power_dbm"] = result.total_dbm
 
-    # one transistor pulse of the whole macro, at tt only
+    # one transistor pulse of the whole macro
     if corner == "tt":
-        name = f"macro_ft{ft_code}_wt{wt_code}"
-        table = simulate(folder, name, macro_deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name))
-        bandwidth, low, high, sidelobe = transistor_pulse(table)
+        bandwidth, low, high, sidelobe = transistor_pulse(tables[1])
         figures["macro_bandwidth_ghz"] = bandwidth / 1e9
         figures["macro_low_ghz"] = low / 1e9
         figures["macro_high_ghz"] = high / 1e9

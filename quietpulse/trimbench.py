@@ -62,18 +62,31 @@ wrdata {name}.txt tank out divout
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    table = folder / f"{name}.txt"
-    if table.exists():
-        table.unlink()
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}); see {name}.log")
-    return read_table(table)
+    return simulate_together(folder, [(name, text)])[0]
+
+
+def simulate_together(folder, decks):
+    """Run each (name, deck text) in its own ngspice at once and read their tables."""
+    running = []
+    for name, text in decks:
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        table = folder / f"{name}.txt"
+        if table.exists():
+            table.unlink()
+        log = open(folder / f"{name}.log", "w")
+        running.append((name, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                                    stderr=subprocess.STDOUT)))
+    failed = []
+    for name, log, process in running:
+        process.wait()
+        log.close()
+        log_text = (folder / f"{name}.log").read_text(errors="replace")
+        if process.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
+            failed.append(f"{name}: ngspice failed (exit {process.returncode}); see {name}.log")
+    if failed:
+        raise BenchError("; ".join(failed))
+    return [read_table(folder / f"{name}.txt") for name, _ in decks]
 
 
 def reading(table, vdd):

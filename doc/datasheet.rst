@@ -1,0 +1,375 @@
+quietpulse datasheet
+====================
+
+quietpulse is a hard-macro impulse-radio UWB pulse generator on IHP SG13G2.
+It sends 1 ns pulses on a 4.0 GHz carrier every 32 ns into a 100 ohm
+differential load. An NMOS LC VCO runs continuously while EN is high, a
+divide-by-128 sets the 31.25 MHz pulse rate from the carrier, a pulse former
+cuts one baseband pulse from each rising edge of the divided square wave, and
+a double-balanced passive mixer commutates that pulse at the carrier into a
+resistively loaded differential driver. The carrier and the pulse width are
+set once in production from two readings of each, through the FT and WT pins.
+
+Because the pulse rate is the carrier divided by 128, every pulse starts at
+the same carrier phase. The output spectrum is therefore a comb of lines
+31.25 MHz apart under the spectrum of one pulse (see Output spectrum).
+
+Block diagram
+-------------
+
+::
+
+     IBIAS EN                          VTUNE  FT[3:0]
+       |    |                            |      |
+     +-v----v--+ tail  +------------------v------v--+
+     |  bias   |------>|  vco_core                  |<--- coil (lumped, centre tap on VDD)
+     +---------+       +-----+----------------+-----+
+       nbias, vb*            | tank TP/TN     | tank TP/TN
+                     +-------v------+   +-----v------+  RFP/RFN  +--------+
+                     | prescaler    |   |   mixer    |---------->| driver |--> OUTP/OUTN (100 ohm)
+                     | CML /2 /2,   |   +-----^------+           +--------+
+                     | CML to CMOS  |         | BBP/BBN
+                     +-------+------+   +-----+--------+
+                       1 GHz |          | pulse_former |<--- WT[2:0]
+                     +-------v------+SQ |  delay, AND, |
+                     | div32 static |-->|  matched AND |
+                     +-------+------+   +--------------+
+                             +--> DIVOUT
+
+The coil (1 nH differential, 3.04 ohm in series, 78 fF across) is outside the
+core and is modelled as lumped elements.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - IBIAS
+     - input
+     - 50 uA reference current into the macro, always on
+   * - EN
+     - input
+     - High runs the VCO, dividers, pulse former and driver. Low opens every
+       tail switch and holds the divider at the count just after DIVOUT
+       rises.
+   * - VTUNE
+     - input
+     - Varactor control, held at 0.6 V
+   * - FT3..FT0
+     - input
+     - Carrier trim code. A higher code gives a lower carrier.
+   * - WT2..WT0
+     - input
+     - Pulse width code. A higher code gives a wider pulse.
+   * - OUTP, OUTN
+     - output
+     - Pulse output into 100 ohm differential
+   * - DIVOUT
+     - output
+     - CMOS carrier / 128 for the trim program, into up to 2 pF. High while
+       EN is low.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - IBIAS
+     - 50 uA
+   * - VTUNE
+     - 0.6 V
+   * - Load on OUTP, OUTN
+     - 100 ohm differential
+   * - Load on DIVOUT
+     - 2 pF
+
+Every figure below was simulated at the five corners of the specification
+(tt at 1.2 V and 27 C; ss at 1.08 V with wcs resistors and capacitors at -40
+and 85 C; ff at 1.32 V with bcs resistors and capacitors at -40 and 85 C) and
+at the crossing ss_cold_bcs (ss, 1.08 V, -40 C with bcs resistors and
+capacitors).
+
+Enable timing
+-------------
+
+IBIAS and the references stay on while EN is low. When EN rises, the VCO
+reaches 90% of its final amplitude in 2.3 to 3.4 ns, and the supply current
+is within 5% of its final value 6.0 to 7.3 ns after EN, with a tank amplitude
+overshoot of at most 1.3% (vco bench). The divider counts a full 32 cycles
+of its 1 GHz clock before the first rising edge of SQ, so the first pulse
+leaves 32.0 to 36.3 ns after EN. By then the carrier and the amplitude have
+settled, and the first pulse has the same width, amplitude and carrier as
+the later ones (trim bench final run, first_* figures). Pulses then follow
+every 128 carrier cycles while EN stays high.
+
+.. image:: plots/startup.png
+
+Trim procedure
+--------------
+
+The trim is done once per part at 1.2 V and 27 C, through the FT and WT pins,
+with DIVOUT and the output pulse width as readings.
+
+1. Set FT = 2 and WT = 1, enable the macro and read the DIVOUT frequency and
+   the output pulse width at half envelope.
+2. Set FT = 13 and WT = 6 and read both again.
+3. Run the trim program on the readings. It fits 1/f^2 of the carrier
+   (128 times DIVOUT) as a line in FT, because the tank's capacitance is
+   linear in the code, and picks the code whose fitted carrier lies nearest
+   4.0 GHz. It fits the width as a line in WT and picks the code nearest
+   1.0 ns. A reading that is missing, garbled or outside its range (DIVOUT
+   20 to 45 MHz, width 0.2 to 3 ns), or a target outside the codes, fails.
+4. Write the two codes to the part's FT and WT pins.
+
+Example, the readings of the trim bench at tt:
+
+::
+
+    $ python3 -m quietpulse.trim --divout 2:32.881e6 13:29.793e6 --width 1:0.819e-9 6:1.156e-9
+    ft_code = 7
+    wt_code = 4
+    carrier_fit_ghz = 4.0145
+
+One FT step moves the carrier by about 1%, so the trim leaves at most about
+half a step, 0.5%, at the trim point.
+
+Electrical characteristics
+--------------------------
+
+The figures come from two runs. The corner figures are from one ``make
+signoff`` (``signoff run`` on signoff/quietpulse.toml and then on
+signoff/vco_core.toml) over the six corners above. The mismatch figures are
+from ``make montecarlo``, the trim bench over 30 fixed-seed mismatch samples
+at tt, each trimmed with its own readings. In both, every block is simulated
+from its schematic and the VCO core from its extracted netlist. Min and max
+are over the six corners and, where a mismatch range is given, over the 30
+samples as well. Typ is tt. The model's figures come from the model (see
+Model of the output), with its parameters from the model bench's block
+simulations at each corner; they have no mismatch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 8 35
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source and run
+   * - Carrier after trim
+     - 3.992
+     - 4.012
+     - 4.024
+     - GHz
+     - trim bench, schematic and extracted core, make signoff; 4.011 to
+       4.014 over mismatch (make montecarlo)
+   * - Carrier of the core alone after trim
+     - 3.990
+     - 3.990
+     - 4.009
+     - GHz
+     - core bench on the extracted core with schematic loads, signoff run
+       signoff/vco_core.toml (five corners)
+   * - Pulse width at half envelope after trim
+     - 0.971
+     - 1.057
+     - 1.071
+     - ns
+     - trim bench, make signoff (1.021 to 1.071 over the corners); make
+       montecarlo (0.971 to 1.071, sigma 0.031)
+   * - Output, differential peak-to-peak into 100 ohm
+     - 261
+     - 388
+     - 418
+     - mV
+     - trim bench, make signoff (worst at ss_cold_bcs); 372 to 397 over
+       mismatch
+   * - Carrier leakage between pulses, below pulse peak
+     - 52.0
+     - 77.6
+     -
+     - dB
+     - trim bench; 75.9 or more over the corners (make signoff), 52.0 or
+       more and 66.2 mean over mismatch (make montecarlo)
+   * - Divide ratio, carrier to pulse rate
+     - 128.00
+     - 128.00
+     - 128.00
+     -
+     - chain bench, make signoff
+   * - Oscillator at 90% of final amplitude after EN
+     - 2.31
+     - 2.83
+     - 3.37
+     - ns
+     - vco bench, make signoff
+   * - Supply current within 5% of final after EN
+     - 6.0
+     - 6.3
+     - 7.3
+     - ns
+     - vco bench, make signoff
+   * - Tank amplitude overshoot after EN
+     - 0.99
+     - 0.99
+     - 1.29
+     - %
+     - vco bench, make signoff
+   * - First pulse after EN
+     - 31.7
+     - 33.3
+     - 36.3
+     - ns
+     - trim bench final run, make signoff (32.0 to 36.3) and make
+       montecarlo (31.7 to 33.8)
+   * - Supply power, EN high
+     - 25.9
+     - 32.0
+     - 37.6
+     - mW
+     - chain bench at codes FT 8, WT 4, make signoff; the specification
+       bounds it at tt only (34 mW)
+   * - nbias buffer phase margin
+     - 73.9
+     - 77.2
+     - 79.8
+     - degrees
+     - bias_loop bench, make signoff
+   * - Output -10 dB bandwidth
+     - 1.349
+     - 1.561
+     - 1.561
+     - GHz
+     - model, make signoff (worst at ff_cold)
+   * - -10 dB band, lower and upper edge
+     - 3.232
+     -
+     - 4.793
+     - GHz
+     - model, make signoff; lower edge 3.232 to 3.318, upper edge 4.665 to
+       4.793
+   * - Centre frequency of the -10 dB band
+     - 3.980
+     - 4.013
+     - 4.013
+     - GHz
+     - model, make signoff
+   * - First sidelobe below the main lobe
+     - 14.1
+     - 14.4
+     - 14.8
+     - dB
+     - model, make signoff; one transistor pulse of the whole macro gives
+       12.3 dB at tt
+   * - Peak power density, 1 MHz resolution
+     - -40.0
+     - -37.5
+     - -35.8
+     - dBm/MHz
+     - model, make signoff
+   * - Noise-like power density of the same power
+     - -54.9
+     - -52.5
+     - -50.8
+     - dBm/MHz
+     - model, make signoff
+   * - Mean output power
+     - -25.5
+     - -22.5
+     - -21.4
+     - dBm
+     - model, make signoff
+   * - Trailing-edge jitter, estimate from .noise
+     - 1.11
+     - 1.11
+     - 1.31
+     - ps rms
+     - model bench's .noise deck of the delay chain with the bias cell, make
+       signoff
+   * - Model against one transistor pulse, -10 dB bandwidth
+     -
+     - 2.7
+     -
+     - %
+     - model bench at tt, make signoff (model 1.561 GHz, transistor pulse
+       1.520 GHz)
+
+The model bench trims its own part from its block decks. Because their SQ is
+not locked to the carrier, its width readings can differ from the trim
+bench's by a few tens of picoseconds, and at tt it picks width code 3
+(0.934 ns at the corner) where the trim bench picks 4 (1.057 ns). With the
+trim bench's 1.057 ns and the model bench's other parameters at tt, the model
+gives 1.38 GHz (one run of the model outside the bench), 11% below the
+model bench's 1.561 GHz and still well above 1.0 GHz.
+
+Output spectrum
+---------------
+
+Every pulse starts at the same carrier phase, so the output spectrum measured
+at 1 MHz resolution bandwidth is a comb of lines 31.25 MHz apart under the
+spectrum of one pulse, not a smooth density. All the power of each
+31.25 MHz slice sits in one 1 MHz bin, so the peak density is 10 log10(31.25)
+= 14.9 dB above that of a noise-like spectrum of the same power.
+
+The model puts the peak at -37.5 dBm/MHz at tt and -35.8 to -40.0 dBm/MHz
+over the corners (make signoff), against -41.3 dBm/MHz, the indoor UWB
+emission limit for a 0 dBi antenna. The comb exceeds that limit by 1.3 to
+5.5 dB, most at ff where the output is largest. A noise-like spectrum of the
+same power would lie at -50.8 to -54.9 dBm/MHz, 9.5 to 13.6 dB under the
+limit. Until the bi-phase input exists, an integrator who radiates the output
+must put at least 5.5 dB of loss between OUTP and OUTN and a 0 dBi antenna.
+
+The bi-phase polarity input will invert chosen pulses at the mixer drive. Fed
+from a pseudo-random sequence, it makes the mean pulse zero, so the lines
+disappear and the power spreads into the noise-like density, about 15 dB
+lower at the same output power. The -10 dB bandwidth, which the pulse shape
+sets, does not change.
+
+The first sidelobe is 14.1 to 14.8 dB below the main lobe in the model and
+12.3 dB in the spectrum of one transistor pulse at tt. The pulse edges are
+fast (the mixer commutes a baseband edge of a few tens of picoseconds), so
+the pulse is close to rectangular, whose first sidelobe is 13.3 dB down. The
+model's envelope edges are the 10 to 90% times of the measured envelope, which
+the envelope filter slows to 0.14 to 0.22 ns, so its sidelobe reads 1 to 2 dB
+better than the transistor pulse's.
+
+.. image:: plots/spectrum_tt.png
+
+.. image:: plots/pulse_tt.png
+
+Trim curves
+-----------
+
+.. image:: plots/carrier_codes.png
+
+.. image:: plots/width_codes.png
+
+Drawn core
+----------
+
+The VCO core (cross-coupled pair, varactors and trim bank) is drawn with the
+kit's device cells and is simulated from its extracted netlist (capacitance
+only) in every figure above. It covers 11592 um^2 with 572 fF of wiring
+capacitance over all its nets, and passes DRC and LVS (``signoff run
+signoff/vco_core.toml``).
+
+.. image:: vco_core_layout.png
+
+The plots in doc/plots/ are generated by doc/plots.py (``make datasheet``)
+from the outputs of one ``make signoff`` run, and the picture of the core by
+layout/vco_core.py (``make layout``).

@@ -51,10 +51,10 @@ process, and each row is then judged at its corner with the chosen codes.
 | Carrier leakage, mismatch samples | at least 30 dB | 57.2 dB | tt sample 2 | 57.2 to 75.5 dB | schematic, extracted core |
 | Start-up to 90% of final amplitude | at most 20 ns | 3.37 ns | ss_hot | 2.31 to 3.37 ns | schematic, extracted core |
 | Supply power | at most 34 mW | 32.0 mW | tt | | schematic, extracted core |
-| Output -10 dB bandwidth (model) | at least 1.0 GHz | not built | | | |
-| Model against one transistor pulse | at most 10% | not built | | | |
+| Output -10 dB bandwidth (model) | at least 1.0 GHz | 1.349 GHz | ff_cold | 1.349 to 1.561 GHz | model, parameters from block decks (schematic, extracted core) |
+| Model against one transistor pulse | at most 10% | 2.7% | tt | | model against the whole macro (schematic, extracted core) |
 | Leakage, stretch | at least 40 dB | 75.9 dB | ss_hot | | schematic, extracted core |
-| First sidelobe, stretch (model) | at least 20 dB | not built | | | |
+| First sidelobe, stretch (model) | at least 20 dB | 14.1 dB, missed | ss_cold_bcs | 14.1 to 14.8 dB | model, parameters from block decks |
 
 The project's own rows, from the same run:
 
@@ -71,17 +71,46 @@ ones (trim bench, final run, first_* figures). The drawn core is 11592 um^2
 (vco_core.wiring_fF), 34 fF from each tank side to VSS. Its picture,
 doc/vco_core_layout.png, is written by layout/vco_core.py.
 
+The model's rows come from the model bench (see Model of the output). At tt the model's -10 dB bandwidth is 1.561 GHz and that of
+one pulse of the whole macro at the same codes 1.520 GHz. The trailing-edge
+jitter, an estimate from .noise of the delay chain with the bias cell, is
+1.11 to 1.31 ps rms.
+
 `signoff run signoff/vco_core.toml` ends SIGNOFF PASS: DRC and LVS clean, the
 carrier row met at the five corners, and the planted layout fault caught.
-`signoff run signoff/quietpulse.toml` ends SIGNOFF OPEN. What is still open
-is listed in signoff/pending: the model and its two rows, the datasheet, the
-planted fault that must move the model's bandwidth row, and the bi-phase
-input.
+`signoff run signoff/quietpulse.toml` ends SIGNOFF PASS: every row met, the
+stretch sidelobe row printed as missed, and both planted circuit faults
+caught (the div32 clock slip by the divide ratio, the quad gate slip by the
+model's bandwidth, which falls to 0.035 GHz at tt). signoff/pending lists
+what the specification still asks for: the bi-phase input.
+
+The trim bench's figures over 30 mismatch samples (`make montecarlo`) are
+recorded under Mismatch record, and the macro is described for its users in
+the quietpulse datasheet.
 
 The crossings of the specification's ranges are recorded in
 doc/crossings.rst.
 
 ## Known weak spots
+
+- The first sidelobe (model) is 14.1 to 14.8 dB below the main lobe, 5.2 to
+  5.9 dB short of the stretch row's 20 dB. The pulse has fast edges (the
+  mixer commutes a baseband edge of a few tens of picoseconds), so it is
+  nearly rectangular, and a rectangle's sidelobe is 13.3 dB down. The model
+  reaches 20 dB only with edges of about 0.35 to 0.4 ns, which would cost
+  about 5% of the -10 dB bandwidth (the model with a 1.0 ns width, run
+  outside the bench) and needs a shaped baseband drive. The pulse was not
+  changed for this stretch row.
+- The comb's peak power density is -35.8 to -40.0 dBm/MHz (model), 1.3 to
+  5.5 dB above the indoor UWB emission limit of -41.3 dBm/MHz for a 0 dBi
+  antenna. The bi-phase input will remove the lines (datasheet, Output
+  spectrum).
+- The block decks of the model bench drive SQ from a free source, so a
+  pulse's measured width moves by up to about 0.04 ns with the carrier phase
+  at its edges. The model bench can pick a width code one away from the trim
+  bench's (3 against 4 at tt) and a carrier code one away at ss (5 against 4).
+- The leading edge's jitter is not estimated and is set to zero in the
+  model.
 
 - The output's worst corner is the crossing ss_cold_bcs at 261 mV, 4% above
   its row. There the bcs rsil loads are 30% low and the driver gates see only
@@ -123,17 +152,17 @@ doc/crossings.rst.
 | cells/ | one hand-written SPICE subcircuit a block, and the top level quietpulse.spice |
 | layout/ | vco_core.py, the KLayout script that draws the VCO core from the kit's PCells |
 | benches/ | the sign-off testbenches (bias_loop.sp, vco.sp, chain.sp, the shared harness.spice), the block benches in benches/blocks/ and their configuration with the crossing corners (blocks.toml) |
-| quietpulse/ | measurements, the production trim program (`python3 -m quietpulse.trim`) and the bench scripts (trim and core benches) |
+| quietpulse/ | measurements, the production trim program (`python3 -m quietpulse.trim`), the model of the output spectrum (model.py), the bench scripts (trim, core and model benches) and the mismatch record (montecarlo.py) |
 | signoff/ | the sign-off configurations (quietpulse.toml for the macro, vco_core.toml for the drawn core), the locked limits and the list of open items (pending) |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review, the crossings, simulation times, the picture of the drawn core and one note for each design failure met |
+| doc/ | the datasheet and its plots (doc/plots/, drawn by doc/plots.py), the model, the mismatch record, the design review, the crossings, simulation times, the picture of the drawn core and one note for each design failure met |
 
 ## Running
 
 The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with NumPy and pytest (the make targets install
-requirements.txt), and `signoff`, the sign-off tool installed on the design
-machines. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed
+under `$PDK_ROOT`, Python 3 with NumPy, pytest and matplotlib (the make
+targets install requirements.txt), and `signoff`, the sign-off tool installed
+on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending.
 
@@ -155,6 +184,16 @@ The block benches and the trim bench at the three crossings of the ranges
 run outside CI, one after the other, in about two hours:
 
     make crossings
+
+The trim bench over 30 fixed-seed mismatch samples at tt runs outside CI and
+writes doc/montecarlo.rst from its run folders:
+
+    make montecarlo
+
+The datasheet's plots in doc/plots/ are drawn from the outputs of a finished
+`make signoff`:
+
+    make datasheet
 
 The trim program takes two DIVOUT readings and two width readings, here the
 ones that the trim bench took at tt, and prints the codes (7 and 4 here):
