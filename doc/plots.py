@@ -152,9 +152,11 @@ def read_figures(path):
     require_file(path)
     figures = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
         match = re.fullmatch(r"(\w+) = (.*)", line.strip())
         if not match:
-            continue
+            raise PlotError(f"{path}:{number}: not a figure line: {line!r}")
         name, text = match.groups()
         figures[name] = number_of(text, f"{path}:{number}: {name}")
     if not figures:

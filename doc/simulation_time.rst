@@ -45,9 +45,19 @@ VCO core with every other block from its schematic.
      - 49 min 38 s, of which the rows took 39 min 22 s and the two faults
        8 min 19 s; the mismatch record ran beside it on three cores for its
        first 50 minutes
+   * - ``.ci/run`` on a fresh clone with an empty HOME, whole, with the model
+       bench and its fault
+     - pytest, ``make layout``, then both sign-off runs
+     - 32 min 46 s (219 min of CPU time), alone on the machine; the rows of
+       signoff/quietpulse.toml took 23 min 24 s and its two faults 7 min 22 s
    * - ``make montecarlo`` (the trim bench at tt and 30 mismatch samples)
      - 31 x (64 + 64 + 72 ns)
      - about 90 min on three cores, beside other runs
+
+A whole CI run now needs about 220 minutes of CPU time. On a 2-core machine
+that is about 110 minutes, close to CI's 120 minutes, and on this 8-core
+machine it is 33 minutes, above the 30 minutes that CI aims at. The model
+bench and its fault added about 70 minutes of CPU time.
 
 The model bench runs two ngspice processes at a time during its sweeps, and
 at tt while the whole macro runs. The benches' time limits in the

@@ -111,6 +111,10 @@ doc/crossings.rst.
   bench's (3 against 4 at tt) and a carrier code one away at ss (5 against 4).
 - The leading edge's jitter is not estimated and is set to zero in the
   model.
+- A whole CI run takes 32 min 46 s on the 8-core design machine (about
+  220 minutes of CPU time), above the 30 minutes that CI aims at. The model
+  bench and its planted fault added about 70 minutes of CPU time. On a
+  2-core machine the run would take about 110 minutes, close to CI's 120.
 
 - The output's worst corner is the crossing ss_cold_bcs at 261 mV, 4% above
   its row. There the bcs rsil loads are 30% low and the driver gates see only
