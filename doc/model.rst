@@ -31,8 +31,10 @@ figures are read at 1 MHz resolution bandwidth into 100 ohm:
   power would have if it were spread evenly over each line spacing.
 
 The spectrum is that of z, so the mirror half of v around -fc, 8 GHz away, is
-left out. For the pulses of this macro it changes the first lower sidelobe by
-a fraction of a dB.
+left out. For one pulse 1 ns wide with 0.15 ns edges on 4.0 GHz, the spectrum
+of the real signal puts each first sidelobe up to 0.4 dB away from the
+model's and the -10 dB bandwidth within 0.2%, depending on the carrier phase
+at the pulse's start (the model's functions run once outside the bench).
 
 Parameters
 ----------
@@ -101,17 +103,19 @@ point:
     sigma_t^2 = (1 / I^2) int S_i(f) W^2 sinc^2(pi f W) df.
 
 The four ramps are taken as one ramp of the pulse width W that carries the
-first ramp's noise. That is exact for white noise and larger than the truth
-for the slow noise that the ramps share through nbias, so the figure is an
-upper estimate. At tt the ramp current is 150 uA at a switching point of
-0.58 V, and the estimate is 1.2 ps rms (model bench at tt, schematic with the
-extracted core). The design review of the nbias buffer expected about 1.3 ps
-from the buffer's noise alone. Such jitter lowers the lines by
-exp(-(2 pi f sigma)^2) at an offset f from the carrier, 0.003 dB at 0.7 GHz.
+first ramp's noise. That is exact for white noise and for the slow noise that
+the ramps share through nbias. It overstates each ramp's own slow noise, and
+W is longer than the four ramps together, so the figure is an upper
+estimate. At tt the ramp current is 150 uA at a switching point of 0.58 V,
+and the estimate is 1.11 ps rms, 1.11 to 1.31 ps over the six corners (model
+bench in make signoff, schematic with the extracted core). The design review
+of the nbias buffer expected about 1.3 ps. Such jitter lowers the lines by
+exp(-(2 pi f sigma)^2) at an offset f from the carrier, less than 0.001 dB at
+0.7 GHz.
 
-The deck uses the Sparse solver, because KLU breaks .noise, and the kit's
-rsil makes thermal noise in .noise (a 175 um rsil read 6.27 nV/rtHz, which
-is 2.37 kohm).
+The deck uses the Sparse solver, because KLU breaks .noise. The kit's rsil
+makes thermal noise in .noise: a 0.5 um by 175 um rsil read 6.27 nV/rtHz,
+which is 2.37 kohm (one .noise run outside the benches).
 
 Known answers
 -------------

@@ -71,8 +71,9 @@ ones (trim bench, final run, first_* figures). The drawn core is 11592 um^2
 (vco_core.wiring_fF), 34 fF from each tank side to VSS. Its picture,
 doc/vco_core_layout.png, is written by layout/vco_core.py.
 
-The model's rows come from the model bench (see Model of the output). At tt the model's -10 dB bandwidth is 1.561 GHz and that of
-one pulse of the whole macro at the same codes 1.520 GHz. The trailing-edge
+The model's rows come from the model bench (see Model of the output). At tt
+the model's -10 dB bandwidth is 1.561 GHz and that of one pulse of the whole
+macro at the same codes 1.520 GHz. The trailing-edge
 jitter, an estimate from .noise of the delay chain with the bias cell, is
 1.11 to 1.31 ps rms.
 
@@ -115,7 +116,6 @@ doc/crossings.rst.
   220 minutes of CPU time), above the 30 minutes that CI aims at. The model
   bench and its planted fault added about 70 minutes of CPU time. On a
   2-core machine the run would take about 110 minutes, close to CI's 120.
-
 - The output's worst corner is the crossing ss_cold_bcs at 261 mV, 4% above
   its row. There the bcs rsil loads are 30% low and the driver gates see only
   about 0.18 V peak, so the pair does not switch fully.
@@ -166,8 +166,8 @@ doc/crossings.rst.
 The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3 with NumPy, pytest and matplotlib (the make
 targets install requirements.txt), and `signoff`, the sign-off tool installed
-on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in
+on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`,
+means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending.
 
 The VCO core's layout is drawn into build/gds/vco_core.gds, and its picture
