@@ -303,7 +303,7 @@ No circuit of the project was read in that review.
      - low
      - No change to the circuit. The model's jitter estimate from .noise
        includes the bias cell, the pulse former and the driver on nbias. It
-       gives 1.2 ps rms at tt.
+       gives 1.11 ps rms at tt (make signoff).
      - model.trail_jitter_noise_estimate_fs at every corner (model bench,
        described under Model of the output).
 
