@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim
+BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim model
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
 .PHONY: all requirements layout chain blocks crossings montecarlo pytest signoff test datasheet clean
@@ -25,8 +25,9 @@ blocks: requirements layout
 	signoff sim benches/blocks.toml divider_block --corner tt
 	signoff sim benches/blocks.toml output_block --corner tt
 
-# each block's bench and the trim bench at the crossings of the ranges, outside CI;
-# the logs land in build/crossings/ and doc/crossings.rst records them
+# each block's bench, the trim bench and the model bench at the crossings of the
+# ranges, outside CI; the logs land in build/crossings/ and doc/crossings.rst
+# records them
 crossings: requirements layout
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

@@ -4,7 +4,7 @@ Crossings
 The specification's ranges allow corners that the five locked ones do not
 cover: slow transistors at low supply and cold with fast passives, and fast
 transistors at low supply and hot with either passive corner. Each block's
-bench and the trim bench were run once at each of them, outside CI, with the
+bench, the trim bench and the model bench were run once at each of them, outside CI, with the
 block benches' configuration, which defines the three corners:
 
 ============================  =======  ======  =====  =========================
@@ -106,3 +106,23 @@ lowest of the macro. There the driver first gave 220 mVpp with an 8 mA tail
 and 60 ohm loads, and it was mended to a 10 mA tail and 65 ohm loads (design
 review R13). The second CML divider stopped there before it was mended, which
 is why that crossing is a corner of the sign-off.
+
+Model (model)
+-------------
+
+The model bench was added after the records above, and its runs at the two
+ff_lowv_hot crossings were made the same way. Its ss_cold_bcs row comes from
+the model bench in ``make signoff``, where that crossing is a corner.
+
+================  =======  =======  =========  ========  =========  ===========  ========  ==========
+Corner            ft_code  wt_code  Carrier    Width     Bandwidth  Sidelobe     Peak PSD  Jitter
+================  =======  =======  =========  ========  =========  ===========  ========  ==========
+ss_cold_bcs       12       3        4.003 GHz  1.066 ns  1.372 GHz  14.1 dB      -40.0     1.31 ps
+ff_lowv_hot_bcs   11       6        4.000 GHz  0.995 ns  1.459 GHz  14.8 dB      -38.7     1.21 ps
+ff_lowv_hot_wcs   4        4        3.994 GHz  0.996 ns  1.447 GHz  15.7 dB      -38.7     1.12 ps
+================  =======  =======  =========  ========  =========  ===========  ========  ==========
+
+Bandwidth and sidelobe are the model's, the peak PSD is in dBm/MHz at 1 MHz
+resolution, and the jitter is the trailing edge's rms jitter, an estimate
+from .noise. The bandwidth row holds at the three crossings, and the stretch
+sidelobe row is missed there as at the locked corners.

@@ -62,5 +62,7 @@ bench and its fault added about 70 minutes of CPU time.
 The model bench runs two ngspice processes at a time during its sweeps, and
 at tt while the whole macro runs. The benches' time limits in the
 configurations are three to five times these runs (bias_loop 5, vco 10,
-chain 15, trim 30, model 30 and core 20 minutes). The crossing runs (``make crossings``,
-15 runs) take about two hours one after the other and stay outside CI.
+chain 15, trim 30, model 30 and core 20 minutes). The crossing runs (``make
+crossings``, 18 runs) take about two and a half hours one after the other and
+stay outside CI. The model bench took about 4 minutes at each ff_lowv_hot
+crossing, with the other one beside it.

@@ -184,8 +184,9 @@ The tests run pytest and then `signoff run` on each configuration in signoff/:
 
     make test
 
-The block benches and the trim bench at the three crossings of the ranges
-run outside CI, one after the other, in about two hours:
+The block benches, the trim bench and the model bench at the three crossings
+of the ranges run outside CI, one after the other, in about two and a half
+hours:
 
     make crossings
 
