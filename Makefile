@@ -46,7 +46,8 @@ MONTECARLO := signoff sim signoff/quietpulse.toml trim --corner tt --samples 30
 montecarlo: requirements layout
 	mkdir -p build
 	$(MONTECARLO) > build/montecarlo.log 2>&1; status=$$?; tail -3 build/montecarlo.log; exit $$status
-	$(PYTHON) -m quietpulse.montecarlo build/signoff/quietpulse.sim.trim/spec/trim "$(MONTECARLO)" > doc/montecarlo.rst
+	$(PYTHON) -m quietpulse.montecarlo build/signoff/quietpulse.sim.trim/spec/trim "$(MONTECARLO)" > build/montecarlo.rst
+	mv build/montecarlo.rst doc/montecarlo.rst
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests

@@ -9,5 +9,6 @@ so the 60 ohm loads fall to about 41 ohm, and the driver gates see only about
 0.18 V peak, so the pair does not switch fully.
 
 Fix: the driver tail went from 160 to 200 units (10 mA) and the loads from
-60 to 65 ohm. The same bench then gave 261 mVpp there, and 315 to 418 mVpp at
-the other corners. Supply power at tt rose to 32.0 mW against 34 mW.
+60 to 65 ohm. The same bench then gave 261 mVpp there. In the last ``make
+signoff`` the trim bench gives 325 to 418 mVpp at the other corners. Supply
+power at tt rose to 32.0 mW against 34 mW.
