@@ -18,19 +18,21 @@ Rwt1 wt_source wt1 1k
 Rwt2 0 wt2 1k
 VSQ sq_source 0 0
 Rsq sq_source sq 1k
+Rpol sq_source pol 1k
+Rpd sq_source pd 1k
 
 * everything that hangs on nbias
 * The VCO pair is replaced by a resistor that puts its common source near
 * 0.5 V at 10 mA, and the tank by its DC level through the coil's halves.
-Xbias vdd 0 ibias en tail nbias vblo vbclk vbdrv bias
+Xbias vdd 0 ibias en pd tail nbias vblo vbclk vbdrv run bias
 Rpair vdd tail 70
 Rtank_p vdd tp 1.52
 Rtank_n vdd tn 1.52
-Xprescaler vdd 0 en tp tn nbias vbclk ck prescaler
+Xprescaler vdd 0 run tp tn nbias vbclk ck prescaler
 Cck ck 0 10f
-Xformer vdd 0 en sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+Xformer vdd 0 run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn 0 mixer
-Xdriver vdd 0 en rfp rfn vbdrv nbias outp outn driver
+Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
 Rload outp outn 100
 
 .control

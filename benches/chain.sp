@@ -1,6 +1,7 @@
 quietpulse whole chain at FT = 8, WT = 4
-.param ft=8 wt=4
+.param ft=8 wt=4 polarity=0
 .include benches/harness.spice
+.include benches/enable.spice
 .include cells/quietpulse.spice
 .options method=trap
 

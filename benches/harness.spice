@@ -1,5 +1,8 @@
 * quietpulse pins, sources and loads
-* Decks set .param ft and wt before this file.
+* Decks set .param ft, wt and polarity before this file, and drive EN and PD
+* themselves (benches/enable.spice). polarity = 1 changes POL 34 ns after t = 0
+* and every 32 ns after that, near the rising edges of DIVOUT and half a
+* period from the edges that sample it.
 
 * supply through its own resistance, sensed at the pin
 VVDD vdd_source 0 {vdd}
@@ -10,9 +13,7 @@ Vsense vdd_sense vdd 0
 IIBIAS vdd_source ibias 50u
 Rbias_shunt vdd_source ibias 1Meg
 
-* enable at t = 0 and code bits, all through 1 kohm with 50 ps edges
-VEN en_source 0 pulse(0 {vdd} 0 50p 50p 1 2)
-Ren en_source en 1k
+* code bits and POL, all through 1 kohm
 VFT3 ft3_source 0 {vdd*(floor(ft/8)-2*floor(ft/16))}
 VFT2 ft2_source 0 {vdd*(floor(ft/4)-2*floor(ft/8))}
 VFT1 ft1_source 0 {vdd*(floor(ft/2)-2*floor(ft/4))}
@@ -27,6 +28,8 @@ VWT0 wt0_source 0 {vdd*(wt-2*floor(wt/2))}
 Rwt2 wt2_source wt2 1k
 Rwt1 wt1_source wt1 1k
 Rwt0 wt0_source wt0 1k
+VPOL pol_source 0 pulse(0 {vdd*polarity} 34n 50p 50p 31.95n 64n)
+Rpol pol_source pol 1k
 VVTUNE vtune_source 0 0.6
 Rvtune vtune_source vtune 1k
 
@@ -34,20 +37,4 @@ Rvtune vtune_source vtune 1k
 Rload outp outn 100
 Cdivout divout 0 2p
 
-XDUT vdd 0 ibias en vtune ft3 ft2 ft1 ft0 wt2 wt1 wt0 outp outn divout quietpulse
-
-* start-up kick
-* 1.6 fC pushed into tp and pulled from tn as EN rises leaves 1 mV across the
-* 1.58 pF tank, because the devices are silent. An .ic on the tank would also
-* force a DC current through the coil and store several times that energy.
-Vkickp kick_p 0 pwl(0 0 50p 1.6)
-Vkickn kick_n 0 pwl(0 0 50p -1.6)
-Ckickp kick_p xdut.tp 1f
-Ckickn kick_n xdut.tn 1f
-
-* The CML dividers are exactly symmetric and would sit balanced in the same
-* way. 1.6 fC pushed into one side of each master latch over the first 1 ns
-* leaves about 1 mV of offset while the tails turn on.
-Vkick_divider kick_divider 0 pwl(0 0 1n 1.6)
-Ckick_first kick_divider xdut.xprescaler.xfirst.master_p 1f
-Ckick_second kick_divider xdut.xprescaler.xsecond.master_p 1f
+XDUT vdd 0 ibias en pd pol vtune ft3 ft2 ft1 ft0 wt2 wt1 wt0 outp outn divout quietpulse

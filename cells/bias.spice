@@ -1,6 +1,6 @@
 * Bias references and the VCO tail
 
-.subckt bias vdd vss ibias en tail nbias vblo vbclk vbdrv
+.subckt bias vdd vss ibias en pd tail nbias vblo vbclk vbdrv run
 
 * reference diode, always on
 XMD ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
@@ -26,18 +26,23 @@ XSH nbias nbias vss vss sg13_lv_nmos w=160u l=0.5u ng=40
 * VCO tail mirror, k = 200
 XMT mirror nbias vss vss sg13_lv_nmos w=800u l=0.5u ng=200
 
-* enable buffer
+* enable buffer, run = EN and not PD
 * The switch gate is about 0.8 pF and EN arrives through about 1 kohm, which
-* would take over 1 ns. Two inverters bring the tail up in about 0.3 ns.
+* would take over 1 ns. A nand and an inverter bring the tail up in about
+* 0.3 ns. run also drives every other block's enable.
+XPDP pd_bar pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPDN pd_bar pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP1 en_bar en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XBN1 en_bar en vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XBP2 switch_gate en_bar vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16
-XBN2 switch_gate en_bar vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+XBP1D en_bar pd_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XBN1 en_bar en en_stack vss sg13_lv_nmos w=6u l=0.13u ng=2
+XBN1D en_stack pd_bar vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XBP2 run en_bar vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16
+XBN2 run en_bar vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
 * enable switch on the mirror drain
 * Sized for under 30 mV at balance. Once the tank swings, the common source
 * rises and the drop grows to about 60 mV, where the mirror has headroom.
-XSW tail switch_gate mirror vss sg13_lv_nmos w=1200u l=0.13u ng=120
+XSW tail run mirror vss sg13_lv_nmos w=1200u l=0.13u ng=120
 
 * quad gate reference
 * A quad-type switch carries 20 uA on a x16 copy of the baseband attenuator,

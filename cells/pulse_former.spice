@@ -1,5 +1,5 @@
 * pulse former: starved delay, AND gates and baseband attenuators
-.subckt pulse_former vdd vss en sq wt0 wt1 wt2 nbias bbp bbn
+.subckt pulse_former vdd vss en sq pol wt0 wt1 wt2 nbias bbp bbn
 
 * input buffers
 xsq1p sqn sq vdd vdd sg13_lv_pmos w=1u l=0.13u

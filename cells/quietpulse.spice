@@ -1,14 +1,14 @@
 * quietpulse top level
-.subckt quietpulse vdd vss ibias en vtune ft3 ft2 ft1 ft0 wt2 wt1 wt0 outp outn divout
+.subckt quietpulse vdd vss ibias en pd pol vtune ft3 ft2 ft1 ft0 wt2 wt1 wt0 outp outn divout
 
-Xbias vdd vss ibias en tail nbias vblo vbclk vbdrv bias
+Xbias vdd vss ibias en pd tail nbias vblo vbclk vbdrv run bias
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 vss vco_core
 Xcoil tp tn vdd coil
-Xprescaler vdd vss en tp tn nbias vbclk ck prescaler
-Xdivider vdd vss en ck sq divout div32
-Xformer vdd vss en sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+Xprescaler vdd vss run tp tn nbias vbclk ck prescaler
+Xdivider vdd vss run ck sq divout div32
+Xformer vdd vss run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn vss mixer
-Xdriver vdd vss en rfp rfn vbdrv nbias outp outn driver
+Xdriver vdd vss run rfp rfn vbdrv nbias outp outn driver
 Xdecap vdd vss decap
 
 * Estimated wire loads. They stand in for routing until the top level is drawn,
@@ -29,5 +29,6 @@ Xwire_nbias nbias vss cparasitic c=30f
 Xwire_vblo vblo vss cparasitic c=10f
 Xwire_vbclk vbclk vss cparasitic c=10f
 Xwire_vbdrv vbdrv vss cparasitic c=10f
+Xwire_run run vss cparasitic c=20f
 
 .ends quietpulse

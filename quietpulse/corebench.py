@@ -53,10 +53,10 @@ Rvtune vtune_source vtune 1k
 
 * core, coil and the blocks whose inputs load the tank
 * Between pulses both baseband inputs of the mixer sit at 0 V.
-Xbias vdd 0 ibias en tail nbias vblo vbclk vbdrv bias
+Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 0 vco_core
 Xcoil tp tn vdd coil
-Xprescaler vdd 0 en tp tn nbias vbclk ck prescaler
+Xprescaler vdd 0 run tp tn nbias vbclk ck prescaler
 Xmixer tp tn vblo 0 0 rfp rfn 0 mixer
 
 * start-up kick, 1 mV across the tank as EN rises

@@ -111,13 +111,13 @@ xsq_n sq sq_drive 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xsq_p sq sq_drive vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * blocks
-Xbias vdd 0 ibias en tail nbias vblo vbclk vbdrv bias
+Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 0 vco_core
 Xcoil tp tn vdd coil
-Xprescaler vdd 0 en tp tn nbias vbclk ck prescaler
-Xformer vdd 0 en sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+Xprescaler vdd 0 run tp tn nbias vbclk ck prescaler
+Xformer vdd 0 run 0 sq wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn 0 mixer
-Xdriver vdd 0 en rfp rfn vbdrv nbias outp outn driver
+Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
 Xdecap vdd 0 decap
 
 * div32's clock input
@@ -202,10 +202,10 @@ Ren vdd en 1k
 Rsq vdd sq 1k
 {code_sources("wt", [(0.0, width_code)], 3, vdd)}
 
-Xbias vdd 0 ibias en tail nbias vblo vbclk vbdrv bias
+Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Vtail tail 0 0.35
-Xformer vdd 0 en sq wt0 wt1 wt2 nbias bbp bbn pulse_former
-Xdriver vdd 0 en rfp rfn vbdrv nbias outp outn driver
+Xformer vdd 0 run 0 sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
 Rrfp rfp 0 100
 Rrfn rfn 0 100
 Rload outp outn 100

@@ -38,13 +38,14 @@ def trim_header(header):
     return text
 
 
-def deck(header, netlist, root, ft, wt, stop, name):
+def deck(header, netlist, root, ft, wt, stop, name, polarity=0):
     return f"""quietpulse trim testbench, {name}
 {header}
 .include {netlist}
 .include {root}/cells/quietpulse.spice
-.param ft={ft} wt={wt}
+.param ft={ft} wt={wt} polarity={polarity}
 .include {root}/benches/harness.spice
+.include {root}/benches/enable.spice
 .options method=trap
 
 .control
@@ -131,7 +132,7 @@ def run(environment, root):
     figures["ft_residual_pct"] = 100 * (trim.carrier_at(fit, ft_code) / trim.CARRIER_TARGET_HZ - 1)
 
     name = f"final_ft{ft_code}_wt{wt_code}"
-    table = simulate(folder, name, deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name))
+    table = simulate(folder, name, deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name, polarity=1))
     time, tank, out = table["time"], column(table, "tank"), column(table, "out")
     carrier = measure.carrier_frequency(time, tank, 20e-9, time[-1])
     pulse = measure.pulse_figures(time, out, carrier)

@@ -57,7 +57,7 @@ xvblo vdd 0 nbias vblo ref_vblo
 xvbdrv vdd 0 nbias vbdrv ref_vbdrv
 
 * chain under test
-xpulse vdd 0 en sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+xpulse vdd 0 en sq 0 wt0 wt1 wt2 nbias bbp bbn pulse_former
 xmix tp tn vblo bbp bbn rfp rfn 0 mixer
 xdrv vdd 0 en rfp rfn vbdrv nbias outp outn driver
 

@@ -27,7 +27,7 @@ Vtune vtune_drive 0 0.6
 Rtune vtune_drive vtune 1k
 
 * blocks under test
-Xbias vdd 0 ibias en tail_bias nbias vblo vbclk vbdrv bias
+Xbias vdd 0 ibias en 0 tail_bias nbias vblo vbclk vbdrv run bias
 Vtail tail tail_bias 0
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 0 vco_core
 Xcoil tp tn vdd coil
