@@ -6,7 +6,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim model
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
-.PHONY: all requirements layout chain blocks crossings montecarlo pytest signoff test datasheet clean
+.PHONY: all requirements layout chain blocks crossings montecarlo polarity-timing pytest signoff test datasheet clean
 
 all: chain
 
@@ -48,6 +48,18 @@ montecarlo: requirements layout
 	$(MONTECARLO) > build/montecarlo.log 2>&1; status=$$?; tail -3 build/montecarlo.log; exit $$status
 	$(PYTHON) -m quietpulse.montecarlo build/signoff/quietpulse.sim.trim/spec/trim "$(MONTECARLO)" > build/montecarlo.rst
 	mv build/montecarlo.rst doc/montecarlo.rst
+
+# POL setup and hold about DIVOUT's falling edge at tt and the two extreme
+# corners, outside CI; the datasheet records the figures
+TIMING_CORNERS := tt ss_cold ff_hot
+polarity-timing: requirements layout
+	mkdir -p build/polarity
+	@for corner in $(TIMING_CORNERS); do \
+		echo "== signoff sim benches/blocks.toml polarity --corner $$corner"; \
+		signoff sim benches/blocks.toml polarity --corner $$corner --samples 0 \
+			> build/polarity/$$corner.log 2>&1 || { tail -5 build/polarity/$$corner.log; exit 1; }; \
+		grep "^polarity $$corner:" build/polarity/$$corner.log || tail -3 build/polarity/$$corner.log; \
+	done
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,10 @@
 * quietpulse pins, sources and loads
 * Decks set .param ft, wt and polarity before this file, and drive EN and PD
-* themselves (benches/enable.spice). polarity = 1 changes POL 34 ns after t = 0
-* and every 32 ns after that, near the rising edges of DIVOUT and half a
-* period from the edges that sample it.
+* themselves (benches/enable.spice).
+* polarity = 1 holds POL high from 40 to 58 ns only, so the falling SQ edge near
+* 50 ns samples a 1 and the edges before and after it sample a 0. A flip-flop
+* on the wrong edge, or a latch open while SQ is high, then sends the second
+* pulse with the first one's polarity.
 
 * supply through its own resistance, sensed at the pin
 VVDD vdd_source 0 {vdd}
@@ -28,7 +30,7 @@ VWT0 wt0_source 0 {vdd*(wt-2*floor(wt/2))}
 Rwt2 wt2_source wt2 1k
 Rwt1 wt1_source wt1 1k
 Rwt0 wt0_source wt0 1k
-VPOL pol_source 0 pulse(0 {vdd*polarity} 34n 50p 50p 31.95n 64n)
+VPOL pol_source 0 pwl(0 0 40n 0 40.05n {vdd*polarity} 58n {vdd*polarity} 58.05n 0)
 Rpol pol_source pol 1k
 VVTUNE vtune_source 0 0.6
 Rvtune vtune_source vtune 1k

@@ -61,8 +61,8 @@ def cycle_peaks(time, value):
     return np.array(peak_times), np.array(peaks)
 
 
-def envelope(time, value, centre, half_band=3.5e9, taper=1e9):
-    """Envelope of a band around centre, from the analytic signal.
+def analytic(time, value, centre, half_band=3.5e9, taper=1e9):
+    """Analytic signal of a band around centre, on a uniform grid.
 
     The band edges are raised-cosine tapers, so the filter rings for about 1/taper.
     """
@@ -75,7 +75,13 @@ def envelope(time, value, centre, half_band=3.5e9, taper=1e9):
     ramp = np.clip((half_band + taper / 2 - np.abs(frequency - centre)) / taper, 0.0, 1.0)
     gain = 0.5 - 0.5 * np.cos(math.pi * ramp)
     gain[frequency <= 0] = 0.0
-    return grid, np.abs(np.fft.ifft(2.0 * spectrum * gain))
+    return grid, np.fft.ifft(2.0 * spectrum * gain)
+
+
+def envelope(time, value, centre, half_band=3.5e9, taper=1e9):
+    """Envelope of a band around centre."""
+    grid, signal = analytic(time, value, centre, half_band, taper)
+    return grid, np.abs(signal)
 
 
 def pulse_regions(grid, env, fraction=0.5, stop=None):
@@ -159,6 +165,45 @@ def pulse_figures(time, vdiff, carrier_hz, gap=15e-9, guard=3e-9):
     _, gap_env = window(grid, env, start - guard - gap, start - guard)
     leakage = 20.0 * math.log10(0.5 * peak_to_peak / max(gap_env.max(), 1e-12))
     return {"start": start, "width": width, "peak_to_peak": peak_to_peak, "leakage_db": leakage}
+
+
+def polarity_figures(time, vdiff, tank, carrier_hz, end_margin=2e-9):
+    """Carrier phase, amplitude and width of the last complete pulse against the first.
+
+    Each pulse's phase is taken against the tank, as the angle of the output's
+    analytic signal times the tank's conjugate over the part of the pulse above
+    half its own peak. The pulse rate is locked to the tank, so two pulses of
+    one polarity read the same phase. The phase step is given from 0 to 360
+    degrees, the amplitude and width steps as magnitudes.
+    """
+    grid, output = analytic(time, vdiff, carrier_hz)
+    _, reference = analytic(time, tank, carrier_hz)
+    env = np.abs(output)
+    regions = pulse_regions(grid, env, fraction=0.25, stop=grid[-1] - end_margin)
+    if len(regions) < 2:
+        raise MeasureError(f"{len(regions)} complete pulses, need two")
+
+    pulses = []
+    for region in (regions[0], regions[-1]):
+        start, stop = region
+        pad = stop - start
+        _, local = window(grid, env, start - pad, stop + pad)
+        top = (grid >= start - pad) & (grid <= stop + pad) & (env >= 0.5 * local.max())
+        phase = np.angle(np.sum(output[top] * np.conj(reference[top])))
+        _, raw = window(time, vdiff, start - pad, stop + pad)
+        pulses.append({"start": start, "phase": phase, "peak_to_peak": raw.max() - raw.min(),
+                       "width": half_envelope_width(grid, env, region)})
+
+    first, last = pulses
+    if not first["peak_to_peak"] > 0 or not last["peak_to_peak"] > 0:
+        raise MeasureError("a pulse has no amplitude")
+    return {
+        "first_start": first["start"],
+        "last_start": last["start"],
+        "phase_deg": math.degrees(last["phase"] - first["phase"]) % 360.0,
+        "amplitude_db": abs(20.0 * math.log10(last["peak_to_peak"] / first["peak_to_peak"])),
+        "width": abs(last["width"] - first["width"]),
+    }
 
 
 def divide_ratio(time, tank, square, threshold):

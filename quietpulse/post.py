@@ -17,6 +17,8 @@ from .waveform import WaveformError, column, read_table, uniform
 
 SUPPLY_SPAN = 1e-9
 SUPPLY_TOLERANCE = 0.05
+FINAL_SPAN = 10e-9
+POWERDOWN_SPAN = 10e-9
 
 
 def run_dir():
@@ -38,17 +40,18 @@ def vco_figures(table):
     startup, final, drift = measure.startup_time(time, tank, 0.0)
 
     # tail current averaged over whole carrier cycles
+    late = time[-1] - FINAL_SPAN
     grid, smooth = uniform(time, tail, 1e-12)
-    cycle = int(round(1.0 / measure.carrier_frequency(time, tank, 40e-9, time[-1]) / 1e-12))
+    cycle = int(round(1.0 / measure.carrier_frequency(time, tank, late, time[-1]) / 1e-12))
     smooth = np.convolve(smooth, np.ones(cycle) / cycle, mode="same")
-    final_tail = smooth[(grid > 40e-9) & (grid < time[-1] - 1e-9)].mean()
+    final_tail = smooth[(grid > late) & (grid < time[-1] - 1e-9)].mean()
     reached = grid[(smooth >= 0.9 * final_tail) & (grid > 0)]
     if not final_tail > 0 or not len(reached):
         raise MeasureError("tail current never reached 90% of its final value")
 
     # supply current over 1 ns, pulses and their baseband settling left out
     supply_grid, supply = measure.moving_average(time, column(table, "isupply"), SUPPLY_SPAN)
-    ending = supply_grid >= time[-1] - 10e-9
+    ending = supply_grid >= late
     pulses = pulse_spans(time, column(table, "out"))
     quiet = ending.copy()
     for start, stop in pulses:
@@ -61,7 +64,7 @@ def vco_figures(table):
     peaks = measure.cycle_peaks(time, tank)[1]
     nbias = column(table, "nbias")
     reference = column(table, "reference")
-    at_end = time >= time[-1] - 10e-9
+    at_end = time >= late
 
     return {
         "settle_ns": settle * 1e9,
@@ -72,7 +75,7 @@ def vco_figures(table):
         "startup_ns": startup * 1e9,
         "amp_v": final,
         "amp_drift_pct": drift * 100,
-        "freq_ghz": measure.carrier_frequency(time, tank, 30e-9, time[-1]) / 1e9,
+        "freq_ghz": measure.carrier_frequency(time, tank, late, time[-1]) / 1e9,
         "itail_ma": final_tail * 1e3,
         "tail90_ns": reached[0] * 1e9,
     }
@@ -115,15 +118,69 @@ def chain_figures(table, vdd):
     }
 
 
+def mode_figures(table, vdd):
+    """Current and output with PD high, and the first pulse after the wake against the pulse before PD."""
+    time = table["time"]
+    tank, out, supply = column(table, "tank"), column(table, "out"), column(table, "isupply")
+    pd_rises = measure.crossings(time, column(table, "powerdown"), vdd / 2, "rise")
+    pd_falls = measure.crossings(time, column(table, "powerdown"), vdd / 2, "fall")
+    en_rises = measure.crossings(time, column(table, "enable"), vdd / 2, "rise")
+    if len(pd_rises) != 1 or len(pd_falls) != 1:
+        raise MeasureError(f"{len(pd_rises)} PD rises and {len(pd_falls)} PD falls, need one each")
+    pd_rise, pd_fall = pd_rises[0], pd_falls[0]
+    en_rises = en_rises[en_rises > pd_fall]
+    if len(en_rises) != 1:
+        raise MeasureError(f"{len(en_rises)} EN rises after PD fell, need one")
+    en_again = en_rises[0]
+    if pd_fall - pd_rise < POWERDOWN_SPAN + 10e-9:
+        raise MeasureError(f"PD high for {(pd_fall - pd_rise) * 1e9:.3g} ns only")
+
+    held, current = measure.window(time, supply, pd_fall - POWERDOWN_SPAN - 0.5e-9, pd_fall - 0.5e-9)
+    pd_current = np.trapezoid(current, held) / (held[-1] - held[0])
+    _, quiet = measure.window(time, out, pd_rise + 3e-9, pd_fall)
+
+    carrier = measure.carrier_frequency(time, tank, 20e-9, pd_rise)
+    grid, env = measure.envelope(time, out, carrier)
+    regions = measure.pulse_regions(grid, env, fraction=0.25, stop=grid[-1] - 2e-9)
+    before = [region for region in regions if region[1] < pd_rise]
+    after = [region for region in regions if region[0] > en_again]
+    if not before or not after:
+        raise MeasureError(f"{len(before)} pulses before PD and {len(after)} after the wake, need one each")
+
+    def pulse(region):
+        start, stop = region
+        pad = stop - start
+        _, samples = measure.window(time, out, start - pad, stop + pad)
+        return start, measure.half_envelope_width(grid, env, region), samples.max() - samples.min()
+
+    _, width_before, swing_before = pulse(before[-1])
+    start_after, width_after, swing_after = pulse(after[0])
+    return {
+        "pd_current_ua": pd_current * 1e6,
+        "pd_current_peak_ua": current.max() * 1e6,
+        "pd_output_mvpp": (quiet.max() - quiet.min()) * 1e3,
+        "pd_high_ns": (pd_fall - pd_rise) * 1e9,
+        "wake_allowed_ns": (en_again - pd_fall) * 1e9,
+        "mode_first_pulse_ns": (start_after - en_again) * 1e9,
+        "mode_width_ns": width_after * 1e9,
+        "mode_out_mvpp": swing_after * 1e3,
+        "mode_width_step_ns": abs(width_after - width_before) * 1e9,
+        "mode_amplitude_step_db": abs(20.0 * np.log10(swing_after / swing_before)),
+    }
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("vco", "chain"):
-        print("usage: python3 -m quietpulse.post vco|chain", file=sys.stderr)
+    benches = {"vco": lambda table: vco_figures(table),
+               "chain": lambda table: chain_figures(table, supply_volts()),
+               "mode": lambda table: mode_figures(table, supply_volts())}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m quietpulse.post vco|chain|mode", file=sys.stderr)
         return 2
     bench = argv[0]
     try:
         table = read_table(run_dir() / f"{bench}.txt")
-        figures = vco_figures(table) if bench == "vco" else chain_figures(table, supply_volts())
+        figures = benches[bench](table)
     except (MeasureError, WaveformError) as error:
         print(f"{bench}: no figures: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ from .waveform import WaveformError, column, read_table
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 READINGS = ((2, 1), (13, 6))  # (carrier code, width code) of each reading
-READING_STOP = 64e-9
+READING_STOP = 60e-9
 FINAL_STOP = 72e-9
 CARRIER_SPAN = 8e-9
 
@@ -115,9 +115,10 @@ def run(environment, root):
     figures = {}
 
     divout_readings, width_readings = [], []
-    for ft, wt in READINGS:
-        name = f"reading_ft{ft}_wt{wt}"
-        table = simulate(folder, name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name))
+    names = [f"reading_ft{ft}_wt{wt}" for ft, wt in READINGS]
+    tables = simulate_together(folder, [(name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name))
+                                        for name, (ft, wt) in zip(names, READINGS)])
+    for (ft, wt), table in zip(READINGS, tables):
         divout, width = reading(table, TRIM_VDD)
         divout_readings.append((ft, divout))
         width_readings.append((wt, width))
@@ -140,6 +141,12 @@ def run(environment, root):
     figures["width_ns"] = pulse["width"] * 1e9
     figures["out_mvpp"] = pulse["peak_to_peak"] * 1e3
     figures["leakage_db"] = pulse["leakage_db"]
+
+    # POL = 0 pulse against the POL = 1 pulse
+    polarity = measure.polarity_figures(time, out, tank, carrier)
+    figures["biphase_phase_deg"] = polarity["phase_deg"]
+    figures["biphase_amplitude_db"] = polarity["amplitude_db"]
+    figures["biphase_width_ns"] = polarity["width"] * 1e9
 
     # first pulse after EN beside the last one
     first = measure.first_pulse(time, out, carrier)

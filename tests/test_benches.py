@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from quietpulse import post, trimbench
+from quietpulse.measure import MeasureError
 from quietpulse.trimbench import BenchError
 
-from signals import STEP, divided, growing_tank
+from signals import STEP, divided, growing_tank, trapezoid
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,7 +29,14 @@ def test_deck_sets_codes_by_parameter_only():
     first = trimbench.deck("* header", "/run/cells.spice", "/project", 2, 1, 64e-9, "reading")
     second = trimbench.deck("* header", "/run/cells.spice", "/project", 13, 6, 64e-9, "reading")
     changed = [pair for pair in zip(first.splitlines(), second.splitlines()) if pair[0] != pair[1]]
-    assert changed == [(".param ft=2 wt=1", ".param ft=13 wt=6")]
+    assert changed == [(".param ft=2 wt=1 polarity=0", ".param ft=13 wt=6 polarity=0")]
+
+
+def test_final_deck_changes_polarity_by_parameter_only():
+    reading = trimbench.deck("* header", "/run/cells.spice", "/project", 7, 4, 72e-9, "final")
+    final = trimbench.deck("* header", "/run/cells.spice", "/project", 7, 4, 72e-9, "final", polarity=1)
+    changed = [pair for pair in zip(reading.splitlines(), final.splitlines()) if pair[0] != pair[1]]
+    assert changed == [(".param ft=7 wt=4 polarity=0", ".param ft=7 wt=4 polarity=1")]
 
 
 def test_chain_figures():
@@ -80,3 +88,46 @@ def test_post_without_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["chain"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def mode_table(after_amplitude=0.2, after_width=1.0e-9, pd_fall=80e-9, pd_current=12e-6):
+    """EN at 0, a pulse at 33 ns, PD from 54 ns to pd_fall, EN again 120 ns later, a pulse 33 ns after."""
+    time = np.arange(0, 240e-9, STEP)
+    en_again = pd_fall + 120e-9
+    powerdown = np.where((time > 54e-9) & (time < pd_fall), 1.2, 0.0)
+    enable = np.where((time > 0.1e-9) & (time < 64e-9) | (time > en_again), 1.2, 0.0)
+    carrier = np.sin(2 * np.pi * 4.0e9 * time)
+    out = (0.2 * trapezoid(time, 33e-9, 1.0e-9, 100e-12)
+           + after_amplitude * trapezoid(time, en_again + 33e-9, after_width, 100e-12)) * carrier
+    isupply = np.where(powerdown > 0, pd_current, 0.025)
+    return {"time": time, "tank": carrier, "out": out, "divout": np.zeros_like(time),
+            "isupply": isupply, "enable": enable, "powerdown": powerdown}
+
+
+def test_mode_figures():
+    figures = post.mode_figures(mode_table(), 1.2)
+    assert figures["pd_current_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["pd_high_ns"] == pytest.approx(26.0, abs=0.01)
+    assert figures["wake_allowed_ns"] == pytest.approx(120.0, abs=0.01)
+    assert figures["pd_output_mvpp"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["mode_first_pulse_ns"] == pytest.approx(33.0, abs=0.05)
+    assert figures["mode_width_step_ns"] == pytest.approx(0.0, abs=0.005)
+    assert figures["mode_amplitude_step_db"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("amplitude, width", [(0.18, 1.1e-9), (0.22, 0.9e-9)])
+def test_mode_figures_steps_either_way(amplitude, width):
+    figures = post.mode_figures(mode_table(after_amplitude=amplitude, after_width=width), 1.2)
+    # the envelope's band edge rounds a 0.9 ns burst to 0.877 ns, against 0.990 for 1.0 ns
+    assert figures["mode_width_step_ns"] == pytest.approx(0.1, abs=0.015)
+    assert figures["mode_amplitude_step_db"] == pytest.approx(abs(20 * np.log10(amplitude / 0.2)), abs=0.03)
+
+
+def test_mode_figures_need_20_ns_of_powerdown():
+    with pytest.raises(MeasureError):
+        post.mode_figures(mode_table(pd_fall=70e-9), 1.2)
+
+
+def test_mode_figures_need_the_pulse_after_the_wake():
+    with pytest.raises(MeasureError):
+        post.mode_figures(mode_table(after_amplitude=0.0), 1.2)

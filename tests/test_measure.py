@@ -4,7 +4,7 @@ import pytest
 from quietpulse import measure
 from quietpulse.measure import MeasureError
 
-from signals import STEP, burst_train, divided, growing_tank
+from signals import STEP, burst_train, divided, growing_tank, trapezoid
 
 
 def test_carrier_frequency():
@@ -156,3 +156,58 @@ def test_overshoot():
     assert measure.overshoot(np.array([0.2, 0.9, 1.0]), 1.0) == 0.0
     with pytest.raises(MeasureError):
         measure.overshoot(np.array([0.2, 0.9]), 0.0)
+
+
+def polarity_pair(second_sign=-1.0, second_shift_deg=0.0, amplitudes=(0.2, 0.2), widths=(1.0e-9, 1.0e-9),
+                  tank_phase=0.7):
+    """Two bursts on a 4 GHz carrier, the second with its own sign, phase, amplitude and width."""
+    time = np.arange(0.0, 72e-9, STEP)
+    carrier = 2 * np.pi * 4.0e9 * time
+    first = amplitudes[0] * trapezoid(time, 33e-9, widths[0], 100e-12) * np.sin(carrier)
+    shift = np.radians(second_shift_deg)
+    second = second_sign * amplitudes[1] * trapezoid(time, 65e-9, widths[1], 100e-12) * np.sin(carrier + shift)
+    tank = 0.9 * np.sin(carrier + tank_phase)
+    return time, first + second, tank
+
+
+def test_polarity_inverted_pulse_reads_180_degrees():
+    time, vdiff, tank = polarity_pair()
+    figures = measure.polarity_figures(time, vdiff, tank, 4.0e9)
+    assert figures["phase_deg"] == pytest.approx(180.0, abs=0.5)
+    assert figures["amplitude_db"] == pytest.approx(0.0, abs=0.02)
+    assert figures["width"] == pytest.approx(0.0, abs=5e-12)
+
+
+def test_polarity_same_sign_reads_zero_degrees():
+    time, vdiff, tank = polarity_pair(second_sign=1.0)
+    phase = measure.polarity_figures(time, vdiff, tank, 4.0e9)["phase_deg"]
+    assert min(phase, 360.0 - phase) < 0.5
+
+
+@pytest.mark.parametrize("shift, expected", [(30.0, 210.0), (-30.0, 150.0)])
+def test_polarity_phase_sign(shift, expected):
+    time, vdiff, tank = polarity_pair(second_shift_deg=shift)
+    assert measure.polarity_figures(time, vdiff, tank, 4.0e9)["phase_deg"] == pytest.approx(expected, abs=0.5)
+
+
+def test_polarity_phase_is_against_the_tank():
+    time, vdiff, tank = polarity_pair(tank_phase=2.5)
+    assert measure.polarity_figures(time, vdiff, tank, 4.0e9)["phase_deg"] == pytest.approx(180.0, abs=0.5)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.2, 0.18), (0.18, 0.2)])
+def test_polarity_amplitude_step_either_order(amplitudes):
+    time, vdiff, tank = polarity_pair(amplitudes=amplitudes)
+    assert measure.polarity_figures(time, vdiff, tank, 4.0e9)["amplitude_db"] == pytest.approx(0.915, abs=0.03)
+
+
+@pytest.mark.parametrize("widths", [(1.0e-9, 1.1e-9), (1.1e-9, 1.0e-9)])
+def test_polarity_width_step_either_order(widths):
+    time, vdiff, tank = polarity_pair(widths=widths)
+    assert measure.polarity_figures(time, vdiff, tank, 4.0e9)["width"] == pytest.approx(0.1e-9, abs=5e-12)
+
+
+def test_polarity_needs_two_pulses():
+    time, vdiff, tank = polarity_pair(amplitudes=(0.2, 0.0))
+    with pytest.raises(MeasureError):
+        measure.polarity_figures(time, vdiff, tank, 4.0e9)
