@@ -3,16 +3,15 @@
 The output is v(t) = Re{z(t) exp(j 2 pi fc t)} into 100 ohm differential, with the
 complex envelope
 
-    z(t) = A sum_k e(t - k T) + a,        T = 128 / fc,
+    z(t) = A sum_k b_k e(t - k T) + a,        T = 128 / fc,
 
-where e is one pulse's envelope (a trapezoid with the measured half-envelope width
-and 10 to 90% edges, each edge with its own Gaussian jitter) and a = A 10^(-L/20)
-is the carrier that leaks through between pulses. Every pulse starts at the same
-carrier phase, because the pulse rate is the carrier divided by 128, so the
-spectrum is a comb of lines fc + n/T under the spectrum of one pulse.
-
-The spectrum is that of z on its own, so the mirror half of v around -fc, 8 GHz
-away, is left out.
+where e is one pulse's envelope, b_k = +-1 the polarity of pulse k and a the carrier
+that leaks through between pulses, which the polarity does not touch. e is either a
+trapezoid with the measured half-envelope width and 10 to 90% edges, each edge with
+its own Gaussian jitter, or the complex envelope of one recorded pulse. Every pulse
+starts at the same carrier phase, because the pulse rate is the carrier divided by
+128, so with every b_k = +1 the spectrum is a comb of lines fc + n/T under the
+spectrum of one pulse.
 """
 
 import math
@@ -29,6 +28,24 @@ SEED = 20261222
 # a pulse sits a quarter period into its own slot, clear of both ends
 PULSE_OFFSET = 0.25
 EDGE_SPAN = 0.8  # a linear edge spends 80% of its length between 10 and 90%
+
+# polarity from PRBS9, x^9 + x^5 + 1, one whole period of it
+PRBS_ORDER = 9
+PRBS_TAP = 5
+PRBS_PULSES = 2 ** PRBS_ORDER - 1
+
+# real output, both halves of z's spectrum
+REAL_LOW_HZ = 0.5e9
+REAL_HIGH_HZ = 12e9
+
+# 47 CFR 15.517(c), indoor UWB devices, EIRP for a 0 dBi antenna: (from, to, dBm per MHz)
+INDOOR_MASK = (
+    (0.96e9, 1.61e9, -75.3),
+    (1.61e9, 1.99e9, -53.3),
+    (1.99e9, 3.1e9, -51.3),
+    (3.1e9, 10.6e9, -41.3),
+    (10.6e9, 12e9, -51.3),
+)
 
 
 class ModelError(ValueError):
@@ -141,16 +158,49 @@ def pulse_envelopes(parameters, pulses=PULSES, seed=SEED, sample_rate=SAMPLE_RAT
     return trapezoid(time[None, :], step, lead, trail, parameters.rise_s, parameters.fall_s), step
 
 
+# polarity
+
+def prbs9(pulses=PRBS_PULSES, seed=2 ** PRBS_ORDER - 1):
+    """Polarity b_k of each pulse, +1 for a 0 out of the PRBS9 register and -1 for a 1."""
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 < seed < 2 ** PRBS_ORDER:
+        raise ModelError(f"PRBS9 seed {seed!r} is not a non-zero {PRBS_ORDER}-bit integer")
+    state = int(seed)
+    signs = np.empty(pulses)
+    for index in range(pulses):
+        bit = ((state >> (PRBS_ORDER - 1)) ^ (state >> (PRBS_TAP - 1))) & 1
+        state = ((state << 1) | bit) & (2 ** PRBS_ORDER - 1)
+        signs[index] = 1.0 - 2.0 * bit
+    return signs
+
+
+def polarity_signs(polarity, pulses):
+    """The polarity as floats, after checking that it holds exactly one +1 or -1 a pulse."""
+    items = list(np.ravel(np.asarray(polarity, dtype=object)))
+    if len(items) != pulses:
+        raise ModelError(f"{len(items)} polarity values for {pulses} pulses")
+    for index, value in enumerate(items):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ModelError(f"polarity of pulse {index} is {value!r}, not +1 or -1")
+        if value not in (1, -1):
+            raise ModelError(f"polarity of pulse {index} is {value!r}, not +1 or -1")
+    return np.array(items, dtype=float)
+
+
 # spectra
 
 @dataclass
 class Spectrum:
-    """One-sided power of v(t) into the load, per FFT bin, at fc + offset."""
+    """One-sided power of v(t) into the load, per FFT bin, at fc + offset.
+
+    amplitude is Z(offset) scaled so that its squared magnitude is that power, with
+    the phase of a Fourier transform whose time origin is the start of the record.
+    """
 
     carrier_hz: float
     offset_hz: np.ndarray
     power_w: np.ndarray
     line_spacing_hz: float
+    amplitude: np.ndarray = None
 
     @property
     def frequency_hz(self):
@@ -158,11 +208,7 @@ class Spectrum:
 
     def bands(self, resolution=RESOLUTION_HZ):
         """Power in bands of the resolution bandwidth, centred on its multiples: (centres, dBm per band)."""
-        index = np.round(self.frequency_hz / resolution).astype(np.int64)
-        first = index.min()
-        totals = np.bincount(index - first, weights=self.power_w)
-        centres = (np.arange(len(totals)) + first) * resolution
-        return centres, watts_to_dbm(totals)
+        return bands(self.frequency_hz, self.power_w, resolution)
 
     def lines(self):
         """Frequency and power of each comb line fc + n/T."""
@@ -175,31 +221,186 @@ class Spectrum:
         return self.frequency_hz[index], self.power_w[index]
 
 
+def bands(frequency, power, resolution=RESOLUTION_HZ):
+    """Power in bands of the resolution bandwidth, centred on its multiples: (centres, dBm per band)."""
+    index = np.round(np.asarray(frequency) / resolution).astype(np.int64)
+    first = index.min()
+    totals = np.bincount(index - first, weights=power)
+    centres = (np.arange(len(totals)) + first) * resolution
+    return centres, watts_to_dbm(totals)
+
+
 def watts_to_dbm(power):
     return 10 * np.log10(np.maximum(power, 1e-30) / 1e-3)
 
 
-def train_spectrum(carrier_hz, amplitude_v, envelopes, step, leakage_v=0.0, load=LOAD_OHM):
-    """Spectrum of z(t) = A * (the slots' envelopes laid end to end) + a, as v(t) into the load.
+def train_spectrum(carrier_hz, amplitude_v, envelopes, step, leakage_v=0.0, load=LOAD_OHM, polarity=None,
+                   interval_means=False):
+    """Spectrum of z(t) = A * (the slots' envelopes laid end to end, each times its polarity) + a.
 
     Power of v at fc + f is |Z(f)|^2 / (2 N^2 R) per bin, with N the record's samples.
+    Envelopes may be complex. With interval_means, each sample is the mean of the
+    envelope over its interval, and the spectrum is divided by that averaging's
+    sinc so that the mirror half, far from the carrier, keeps its level.
     """
-    envelopes = np.asarray(envelopes, dtype=float)
+    envelopes = np.asarray(envelopes)
     if envelopes.ndim != 2 or envelopes.shape[0] < 2:
         raise ModelError("need an envelope for each of at least two pulses")
+    if not np.issubdtype(envelopes.dtype, np.number) or not np.all(np.isfinite(envelopes)):
+        raise ModelError("envelopes must be finite numbers")
+    if polarity is not None:
+        envelopes = envelopes * polarity_signs(polarity, envelopes.shape[0])[:, None]
     envelope = amplitude_v * envelopes.reshape(-1) + leakage_v
     count = len(envelope)
-    transform = np.fft.fftshift(np.fft.fft(envelope))
     offset = np.fft.fftshift(np.fft.fftfreq(count, step))
-    power = np.abs(transform) ** 2 / (2 * count ** 2 * load)
+    transform = np.fft.fftshift(np.fft.fft(envelope))
+    if interval_means:
+        transform = transform / np.sinc(offset * step)
+    # sample i stands for time (i + 1/2) step
+    amplitude = transform * np.exp(-1j * math.pi * offset * step) / (count * math.sqrt(2 * load))
     period = envelopes.shape[1] * step
-    return Spectrum(carrier_hz, offset, power, 1.0 / period)
+    return Spectrum(carrier_hz, offset, np.abs(amplitude) ** 2, 1.0 / period, amplitude)
 
 
-def output_spectrum(parameters, pulses=PULSES, seed=SEED):
+def output_spectrum(parameters, pulses=PULSES, seed=SEED, polarity=None):
     envelopes, step = pulse_envelopes(parameters, pulses, seed)
     return train_spectrum(parameters.carrier_hz, parameters.amplitude_v, envelopes, step,
-                          parameters.leakage_v)
+                          parameters.leakage_v, polarity=polarity, interval_means=True)
+
+
+def real_output(spectrum, low=REAL_LOW_HZ, high=REAL_HIGH_HZ):
+    """One-sided power of the real output per bin from low to high: (frequency, W).
+
+    v = Re{z exp(j 2 pi fc t)} has Z(f - fc) / 2 at f and the mirror conj(Z(-f - fc)) / 2,
+    and the two add as amplitudes wherever both reach.
+    """
+    if spectrum.amplitude is None:
+        raise ModelError("spectrum has no amplitudes, only powers")
+    offset = spectrum.offset_hz
+    bin_width = offset[1] - offset[0]
+    carrier_bins = spectrum.carrier_hz / bin_width
+    if abs(carrier_bins - round(carrier_bins)) > 1e-6 * carrier_bins:
+        raise ModelError("the carrier is not a whole number of bins, so the mirror half misses them")
+    first = int(round(offset[0] / bin_width))
+    number = np.round(offset / bin_width).astype(np.int64)
+    frequency = spectrum.carrier_hz + offset
+    keep = (frequency >= low) & (frequency <= high)
+    mirror = -(number[keep] + 2 * int(round(carrier_bins)))
+    if mirror.min() < first or mirror.max() >= first + len(offset):
+        raise ModelError(f"the record's sample rate does not reach the mirror half of {low:.3g} to {high:.3g} Hz")
+    total = spectrum.amplitude[keep] + np.conj(spectrum.amplitude[mirror - first])
+    return frequency[keep], np.abs(total) ** 2
+
+
+# envelope of a recorded pulse
+
+def recorded_envelope(time, value, carrier_hz, start, sample_rate=SAMPLE_RATE_HZ, fine=32):
+    """Complex envelope of one period T = 128 / fc of a real record, from start.
+
+    The period is resampled fine times denser than the slot's grid and taken as
+    periodic, its analytic signal is brought down by the carrier (time counted
+    from start) and every fine-th sample is kept. Returns (slot times, envelope, step).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value) or not np.all(np.isfinite(value)):
+        raise ModelError("record is too short, unequal or not finite")
+    if not carrier_hz > 0:
+        raise ModelError(f"carrier {carrier_hz} must be positive")
+    period = DIVIDE_RATIO / carrier_hz
+    if start < time[0] or start + period > time[-1] * (1 + 1e-9):
+        raise ModelError(f"record from {time[0]:.3g} to {time[-1]:.3g} s does not hold the period "
+                         f"from {start:.3g} s")
+    slot, step = slot_times(period, sample_rate)
+    count = len(slot) * fine
+    dense = start + (np.arange(count) + 0.5) * period / count
+    samples = np.interp(dense, time, value)
+    spectrum = np.fft.fft(samples - samples.mean())
+    frequency = np.fft.fftfreq(count, period / count)
+    # raised-cosine roll-off above fc + 0.35 fs, so that the cut does not ring through the slot
+    roll = np.clip((carrier_hz + 0.45 * sample_rate - frequency) / (0.1 * sample_rate), 0.0, 1.0)
+    gain = np.where(frequency > 0, 0.5 - 0.5 * np.cos(math.pi * roll), 0.0)
+    analytic = np.fft.ifft(2.0 * spectrum * gain)
+    envelope = analytic * np.exp(-2j * math.pi * carrier_hz * (dense - start))
+    return slot, envelope[fine // 2::fine], step
+
+
+# density of a random-polarity train of one recorded pulse
+
+def random_polarity_density(time, value, period, low=REAL_LOW_HZ, high=REAL_HIGH_HZ,
+                            resolution=RESOLUTION_HZ, load=LOAD_OHM):
+    """|P(f)|^2 / T of one recorded pulse p in each resolution band: (centres, dBm per band).
+
+    A train with independent +-1 polarity every T has that power density and no lines.
+    """
+    if not period > 0:
+        raise ModelError(f"pulse period {period} must be positive")
+    frequency, energy = real_spectrum(time, value, load, resolution)
+    density = energy / period
+    grid = np.arange(math.ceil(low / resolution), math.floor(high / resolution) + 1) * resolution
+    if frequency[-1] < grid[-1]:
+        raise ModelError(f"record's sample rate does not reach {high:.3g} Hz")
+    return grid, watts_to_dbm(np.interp(grid, frequency, density) * resolution)
+
+
+# polarity train of one recorded pulse
+
+def recorded_train(carrier_hz, envelope, step, leakage_v, polarity):
+    """Spectrum of z(t) = sum_k b_k e(t - k T) + a for one recorded slot envelope e.
+
+    The leakage line a is put in phase with the envelope's mean, so that with every
+    b_k = +1 it adds to the line at the carrier.
+    """
+    envelope = np.asarray(envelope)
+    signs = polarity_signs(polarity, len(polarity))
+    mean = envelope.mean()
+    phase = mean / abs(mean) if abs(mean) > 0 else 1.0
+    return train_spectrum(carrier_hz, 1.0, np.tile(envelope, (len(signs), 1)), step, leakage_v * phase,
+                          polarity=signs)
+
+
+# emission mask
+
+@dataclass
+class MaskMargin:
+    low_hz: float
+    high_hz: float
+    limit_dbm: float
+    margin_db: float  # least margin of the segment, negative where the level is over
+    frequency_hz: float  # centre of the band where it falls
+
+
+def mask_margins(centres, level_dbm, mask=INDOOR_MASK, resolution=RESOLUTION_HZ):
+    """Least margin in each segment of the mask, from the power in bands of the resolution bandwidth.
+
+    A band counts in every segment it overlaps, so one that straddles a step is held
+    to the lower limit too. The bands must cover the whole mask.
+    """
+    centres = np.asarray(centres, dtype=float)
+    level_dbm = np.asarray(level_dbm, dtype=float)
+    if centres.ndim != 1 or centres.shape != level_dbm.shape or len(centres) < 2:
+        raise ModelError("band centres and levels must be two equal rows")
+    if not np.all(np.isfinite(centres)) or not np.all(np.isfinite(level_dbm)):
+        raise ModelError("band centres and levels must be finite")
+    if np.any(np.diff(centres) <= 0):
+        raise ModelError("band centres must rise")
+    if np.any(np.diff(centres) > 1.0001 * resolution):
+        raise ModelError("bands leave gaps")
+    half = 0.5 * resolution
+    if centres[0] - half > mask[0][0] or centres[-1] + half < mask[-1][1]:
+        raise ModelError(f"bands from {centres[0]:.4g} to {centres[-1]:.4g} Hz do not cover the mask "
+                         f"from {mask[0][0]:.4g} to {mask[-1][1]:.4g} Hz")
+    margins = []
+    for low, high, limit in mask:
+        inside = (centres + half > low) & (centres - half < high)
+        margin = limit - level_dbm[inside]
+        worst = int(np.argmin(margin))
+        margins.append(MaskMargin(low, high, limit, float(margin[worst]), float(centres[inside][worst])))
+    return margins
+
+
+def worst_margin(margins):
+    return min(margins, key=lambda margin: margin.margin_db)
 
 
 def real_spectrum(time, value, load=LOAD_OHM, resolution=RESOLUTION_HZ):

@@ -3,11 +3,13 @@
 signoff runs it once for each corner, in the project root:
     python3 -m quietpulse.modelbench
 At tt it also runs the whole macro once and compares the model's -10 dB bandwidth
-with that of one transistor pulse.
+and mask margin with those of one transistor pulse.
 """
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import measure, model, trim
 from .measure import MeasureError
@@ -21,13 +23,17 @@ EDGE = 50e-12
 # solver once stalled at a step while the tank was running (timestep too small).
 CODE_EDGE = 200e-12
 
-# code sweep, one carrier code at a time with SQ held low
+# the trim program's readings only, as the trim bench takes them
+CARRIER_CODES = tuple(sorted({code for code, _ in READINGS}))
+WIDTH_CODES = tuple(sorted({code for _, code in READINGS}))
+
+# carrier readings, one code at a time with SQ held low
 SWEEP_START = 12e-9
 CODE_STEP = 3e-9
 CODE_READ = 2e-9
 
-# width sweep, one width code a pulse at a mid-bank carrier code, so that it
-# can run beside the carrier sweep
+# width readings, one width code a pulse at a mid-bank carrier code, so that
+# they can run beside the carrier readings
 WIDTH_PERIOD = 12e-9
 FIRST_EDGE = 10e-9
 WIDTH_SWEEP_CODE = 8
@@ -103,6 +109,8 @@ Ren en_source en 1k
 {code_sources("wt", width_schedule, 3, vdd)}
 VVTUNE vtune_source 0 0.6
 Rvtune vtune_source vtune 1k
+VPOL pol_source 0 0
+Rpol pol_source pol 1k
 
 * SQ through div32's output inverter
 {square_source(edges, vdd, high)}
@@ -115,7 +123,7 @@ Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 0 vco_core
 Xcoil tp tn vdd coil
 Xprescaler vdd 0 run tp tn nbias vbclk ck prescaler
-Xformer vdd 0 run 0 sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+Xformer vdd 0 run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn 0 mixer
 Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
 Xdecap vdd 0 decap
@@ -200,11 +208,12 @@ IIBIAS vdd_source ibias 50u
 Rbias_shunt vdd_source ibias 1Meg
 Ren vdd en 1k
 Rsq vdd sq 1k
+Rpol pol 0 1k
 {code_sources("wt", [(0.0, width_code)], 3, vdd)}
 
 Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Vtail tail 0 0.35
-Xformer vdd 0 run 0 sq wt0 wt1 wt2 nbias bbp bbn pulse_former
+Xformer vdd 0 run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
 Rrfp rfp 0 100
 Rrfn rfn 0 100
@@ -227,24 +236,36 @@ set num_threads=1
 """
 
 
-def carrier_sweep(table):
-    """Carrier at each code of the sweep, from the last CODE_READ of its step."""
+def carrier_schedule(codes):
+    """(time, code) steps of the carrier readings: the first code from t = 0, then one a CODE_STEP."""
+    return [(0.0, codes[0])] + [(SWEEP_START + index * CODE_STEP, code) for index, code in enumerate(codes)
+                                if index > 0]
+
+
+def width_schedule(codes):
+    """(time, code) steps of the width readings, each a quarter period before its SQ edge."""
+    return [(0.0, codes[0])] + [(FIRST_EDGE + (index - 0.25) * WIDTH_PERIOD, code)
+                                for index, code in enumerate(codes) if index > 0]
+
+
+def carrier_sweep(table, codes):
+    """Carrier at each code of the readings, from the last CODE_READ of its step."""
     time, tank = table["time"], column(table, "tank")
     carriers = {}
-    for code in range(trim.FREQUENCY_CODES):
-        end = SWEEP_START + (code + 1) * CODE_STEP
+    for index, code in enumerate(codes):
+        end = SWEEP_START + (index + 1) * CODE_STEP
         carriers[code] = measure.carrier_frequency(time, tank, end - CODE_READ, end - 0.1e-9)
     return carriers
 
 
-def width_sweep(table, carrier):
-    """Half-envelope width of the pulse at each width code."""
+def width_sweep(table, carrier, codes):
+    """Half-envelope width of the pulse at each width code of the readings."""
     time, out = table["time"], column(table, "out")
     grid, env = measure.envelope(time, out, carrier)
     regions = measure.pulse_regions(grid, env)
     widths = {}
-    for code in range(trim.WIDTH_CODES):
-        edge = FIRST_EDGE + code * WIDTH_PERIOD
+    for index, code in enumerate(codes):
+        edge = FIRST_EDGE + index * WIDTH_PERIOD
         found = [region for region in regions if edge < region[0] < edge + 0.5 * WIDTH_PERIOD]
         if len(found) != 1:
             raise MeasureError(f"{len(found)} pulses after the SQ edge at {edge:.3g} s, expected one")
@@ -325,8 +346,45 @@ def pulse_parameters(table, vdd):
             "region": region}
 
 
+def recorded_slot(table, carrier, region, gap=15e-9, guard=3e-9):
+    """The record's last period as a complex envelope, less the leakage carrier before its pulse.
+
+    The corner deck's two pulses are a period apart and the record ends as long
+    after the second SQ edge as the period starts after the first, so the slot
+    holds one whole period of the train: the second pulse and the first one's tail.
+    """
+    time, out = table["time"], column(table, "out")
+    period = model.DIVIDE_RATIO / carrier
+    start = time[-1] - period
+    slot, envelope, step = model.recorded_envelope(time, out, carrier, start)
+    quiet = (start + slot >= region[0] - guard - gap) & (start + slot <= region[0] - guard)
+    if np.count_nonzero(quiet) < 2:
+        raise MeasureError("no gap before the corner pulse inside its slot")
+    return envelope - envelope[quiet].mean(), step
+
+
+def mask_figures(prefix, centres, level_dbm):
+    """Least margin under the indoor mask, where it falls, and each segment's margin."""
+    margins = model.mask_margins(centres, level_dbm)
+    worst = model.worst_margin(margins)
+    figures = {f"{prefix}_db": worst.margin_db, f"{prefix}_ghz": worst.frequency_hz / 1e9,
+               f"{prefix}_limit_dbm": worst.limit_dbm}
+    for margin in margins:
+        figures[f"{prefix}_{margin.low_hz / 1e6:.0f}_{margin.high_hz / 1e6:.0f}_db"] = margin.margin_db
+    return figures
+
+
+def corner_mask(table, carrier, leakage_v, region):
+    """Peak density and mask margins of a PRBS9 train of the corner's recorded pulse."""
+    envelope, step = recorded_slot(table, carrier, region)
+    train = model.recorded_train(carrier, envelope, step, leakage_v, model.prbs9())
+    centres, level = model.bands(*model.real_output(train))
+    return {"psd_prbs_peak_dbm_mhz": float(level.max()), **mask_figures("mask_margin", centres, level)}
+
+
 def transistor_pulse(table):
-    """-10 dB band and first sidelobe of the last pulse of a whole-macro run, from its own spectrum."""
+    """One pulse of a whole-macro run: its -10 dB band and first sidelobe, and the mask margin of a
+    random-polarity train of it."""
     time, tank, out = table["time"], column(table, "tank"), column(table, "out")
     carrier = measure.carrier_frequency(time, tank, 20e-9, time[-1])
     grid, env = measure.envelope(time, out, carrier)
@@ -334,7 +392,11 @@ def transistor_pulse(table):
     record_time, record = uniform(*measure.window(time, out, start - PULSE_MARGIN, stop + PULSE_MARGIN),
                                   measure.RESAMPLE_STEP)
     record = record - record.mean()
-    return model.pulse_bandwidth(record_time, record) + (model.pulse_sidelobe_db(record_time, record),)
+    bandwidth, low, high = model.pulse_bandwidth(record_time, record)
+    centres, level = model.random_polarity_density(record_time, record, model.DIVIDE_RATIO / carrier)
+    return {"bandwidth_hz": bandwidth, "low_hz": low, "high_hz": high,
+            "sidelobe_db": model.pulse_sidelobe_db(record_time, record),
+            "psd_peak_dbm_mhz": float(level.max()), "mask": mask_figures("mask_margin_transistor", centres, level)}
 
 
 def run(environment, root):
@@ -346,21 +408,21 @@ def run(environment, root):
     trim_conditions = trim_header(header)
     figures = {}
 
-    # carrier at every code and width at every code, at 1.2 V and 27 C
-    schedule = [(0.0, 0)] + [(SWEEP_START + code * CODE_STEP, code) for code in range(1, trim.FREQUENCY_CODES)]
-    carrier_stop = SWEEP_START + trim.FREQUENCY_CODES * CODE_STEP
-    width_schedule = [(0.0, 0)] + [(FIRST_EDGE + (code - 0.25) * WIDTH_PERIOD, code)
-                                   for code in range(1, trim.WIDTH_CODES)]
-    square_edges = [FIRST_EDGE + code * WIDTH_PERIOD for code in range(trim.WIDTH_CODES)]
+    # the trim readings at 1.2 V and 27 C
+    carrier_stop = SWEEP_START + len(CARRIER_CODES) * CODE_STEP
+    square_edges = [FIRST_EDGE + index * WIDTH_PERIOD for index in range(len(WIDTH_CODES))]
     carrier_table, width_table = simulate_together(folder, [
-        ("carrier_codes", pulse_path_deck(trim_conditions, netlist, "carrier_codes", TRIM_VDD, schedule,
-                                          [(0.0, 0)], [], carrier_stop, saves="tank")),
+        ("carrier_codes", pulse_path_deck(trim_conditions, netlist, "carrier_codes", TRIM_VDD,
+                                          carrier_schedule(CARRIER_CODES), [(0.0, 0)], [], carrier_stop,
+                                          saves="tank")),
         ("width_codes", pulse_path_deck(trim_conditions, netlist, "width_codes", TRIM_VDD,
-                                        [(0.0, WIDTH_SWEEP_CODE)], width_schedule, square_edges,
+                                        [(0.0, WIDTH_SWEEP_CODE)], width_schedule(WIDTH_CODES), square_edges,
                                         square_edges[-1] + 4e-9, high=0.5 * WIDTH_PERIOD)),
     ])
-    carriers = carrier_sweep(carrier_table)
-    widths = width_sweep(width_table, carriers[WIDTH_SWEEP_CODE])
+    carriers = carrier_sweep(carrier_table, CARRIER_CODES)
+    width_carrier = measure.carrier_frequency(width_table["time"], column(width_table, "tank"),
+                                              FIRST_EDGE - CODE_READ, FIRST_EDGE)
+    widths = width_sweep(width_table, width_carrier, WIDTH_CODES)
     for code, carrier in carriers.items():
         figures[f"carrier_ft{code}_ghz"] = carrier / 1e9
     for code, width in widths.items():
@@ -409,14 +471,20 @@ def run(environment, root):
     figures["psd_noise_like_dbm_mhz"] = result.noise_like_dbm_per_mhz
     figures["power_dbm"] = result.total_dbm
 
+    # the corner's own pulse as a PRBS9 train against the indoor mask, with the leakage line
+    figures.update(corner_mask(tables[0], parameters.carrier_hz, parameters.leakage_v, pulse["region"]))
+
     # one transistor pulse of the whole macro
     if corner == "tt":
-        bandwidth, low, high, sidelobe = transistor_pulse(tables[1])
-        figures["macro_bandwidth_ghz"] = bandwidth / 1e9
-        figures["macro_low_ghz"] = low / 1e9
-        figures["macro_high_ghz"] = high / 1e9
-        figures["macro_sidelobe_db"] = sidelobe
-        figures["agreement_pct"] = 100 * abs(result.bandwidth_hz - bandwidth) / bandwidth
+        macro_pulse = transistor_pulse(tables[1])
+        figures["macro_bandwidth_ghz"] = macro_pulse["bandwidth_hz"] / 1e9
+        figures["macro_low_ghz"] = macro_pulse["low_hz"] / 1e9
+        figures["macro_high_ghz"] = macro_pulse["high_hz"] / 1e9
+        figures["macro_sidelobe_db"] = macro_pulse["sidelobe_db"]
+        figures["agreement_pct"] = 100 * abs(result.bandwidth_hz - macro_pulse["bandwidth_hz"]) / macro_pulse[
+            "bandwidth_hz"]
+        figures["psd_transistor_peak_dbm_mhz"] = macro_pulse["psd_peak_dbm_mhz"]
+        figures.update(macro_pulse["mask"])
     return figures
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from quietpulse import modelbench, montecarlo, trim
+from quietpulse import modelbench, montecarlo
 from quietpulse.measure import MeasureError
+from quietpulse.model import ModelError
 from quietpulse.montecarlo import RecordError
 
 from signals import STEP, burst_train, trapezoid
@@ -37,42 +38,61 @@ def test_square_source_falls_at_each_edge():
 
 def stepped_tank(frequencies):
     time = np.arange(0.0, modelbench.SWEEP_START + len(frequencies) * modelbench.CODE_STEP, STEP)
-    step_index = np.clip(((time - modelbench.SWEEP_START) // modelbench.CODE_STEP).astype(int) + 0, 0, None)
+    step_index = np.clip(((time - modelbench.SWEEP_START) // modelbench.CODE_STEP).astype(int), 0, None)
     step_index = np.minimum(step_index, len(frequencies) - 1)
     phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[step_index]) * STEP
     return {"time": time, "tank": np.sin(phase)}
 
 
-def test_carrier_sweep_reads_each_code():
-    frequencies = [4.3e9 - 0.036e9 * code for code in range(trim.FREQUENCY_CODES)]
-    carriers = modelbench.carrier_sweep(stepped_tank(frequencies))
-    for code, frequency in enumerate(frequencies):
-        assert carriers[code] == pytest.approx(frequency, rel=2e-4)
+def test_readings_are_the_trim_programs():
+    assert modelbench.CARRIER_CODES == (2, 13)
+    assert modelbench.WIDTH_CODES == (1, 6)
+
+
+def test_carrier_schedule_holds_the_first_code_from_the_start():
+    schedule = modelbench.carrier_schedule((2, 13))
+    assert schedule == [(0.0, 2), (modelbench.SWEEP_START + modelbench.CODE_STEP, 13)]
+
+
+def test_width_schedule_steps_before_each_edge():
+    schedule = modelbench.width_schedule((1, 6))
+    assert schedule == [(0.0, 1), (pytest.approx(modelbench.FIRST_EDGE + 0.75 * modelbench.WIDTH_PERIOD), 6)]
+
+
+@pytest.mark.parametrize("frequencies", [(4.21e9, 3.81e9), (3.81e9, 4.21e9)])
+def test_carrier_sweep_reads_each_code(frequencies):
+    carriers = modelbench.carrier_sweep(stepped_tank(frequencies), (2, 13))
+    assert carriers[2] == pytest.approx(frequencies[0], rel=2e-4)
+    assert carriers[13] == pytest.approx(frequencies[1], rel=2e-4)
+
+
+def test_carrier_sweep_of_a_short_record_fails():
+    table = stepped_tank((4.21e9,))
+    with pytest.raises(MeasureError):
+        modelbench.carrier_sweep(table, (2, 13))
 
 
 def width_train(widths, carrier=4.0e9):
     time = np.arange(0.0, modelbench.FIRST_EDGE + len(widths) * modelbench.WIDTH_PERIOD, STEP)
-    envelope = sum(trapezoid(time, modelbench.FIRST_EDGE + code * modelbench.WIDTH_PERIOD + 0.4e-9, width,
-                             100e-12) for code, width in enumerate(widths))
+    envelope = sum(trapezoid(time, modelbench.FIRST_EDGE + index * modelbench.WIDTH_PERIOD + 0.4e-9, width,
+                             100e-12) for index, width in enumerate(widths))
     return {"time": time, "out": 0.2 * envelope * np.sin(2 * np.pi * carrier * time)}
 
 
-def test_width_sweep_reads_each_code():
-    widths = [0.75e-9 + 0.07e-9 * code for code in range(trim.WIDTH_CODES)]
-    found = modelbench.width_sweep(width_train(widths), 4.0e9)
+@pytest.mark.parametrize("widths", [(0.83e-9, 1.16e-9), (1.16e-9, 0.83e-9)])
+def test_width_sweep_reads_each_code(widths):
+    found = modelbench.width_sweep(width_train(widths), 4.0e9, (1, 6))
     # the envelope's half-height points move by up to 15 ps with the carrier phase at the edges
-    for code, width in enumerate(widths):
-        assert found[code] == pytest.approx(width, abs=20e-12)
+    assert found[1] == pytest.approx(widths[0], abs=20e-12)
+    assert found[6] == pytest.approx(widths[1], abs=20e-12)
 
 
 def test_width_sweep_missing_pulse_fails():
-    widths = [1.0e-9] * trim.WIDTH_CODES
-    table = width_train(widths)
-    late = table["time"] > modelbench.FIRST_EDGE + 3 * modelbench.WIDTH_PERIOD
-    table["out"] = np.where(late & (table["time"] < modelbench.FIRST_EDGE + 4 * modelbench.WIDTH_PERIOD),
-                            0.0, table["out"])
+    table = width_train([1.0e-9, 1.0e-9])
+    late = table["time"] > modelbench.FIRST_EDGE + modelbench.WIDTH_PERIOD
+    table["out"] = np.where(late, 0.0, table["out"])
     with pytest.raises(MeasureError):
-        modelbench.width_sweep(table, 4.0e9)
+        modelbench.width_sweep(table, 4.0e9, (1, 6))
 
 
 @pytest.mark.parametrize("rise, fall", [(80e-12, 200e-12), (200e-12, 80e-12)])
@@ -103,6 +123,81 @@ def test_pulse_parameters_of_a_known_train():
     assert figures["width_s"] == pytest.approx(1.0e-9, abs=10e-12)
     assert figures["amplitude_v"] == pytest.approx(0.2, rel=0.02)
     assert figures["leakage_db"] == pytest.approx(40.0, abs=1.0)
+
+
+# mask margins of a recorded pulse
+
+# a 0.2 V, 1 ns pulse every 32 ns with random polarity: (A W / 2)^2 2 / (T R) in each MHz at the carrier
+RANDOM_PEAK_DBM = 10 * np.log10(2 * (0.2 * 1.0e-9 / 2) ** 2 / (32e-9 * 100) * 1e6 / 1e-3)
+
+
+def corner_train(leakage_db=40.0):
+    time, out = burst_train(width=1.0e-9, starts=modelbench.CORNER_EDGES, leakage=10 ** (-leakage_db / 20),
+                            stop=modelbench.CORNER_STOP)
+    return {"time": time, "out": out, "tank": np.sin(2 * np.pi * 4.0e9 * time)}
+
+
+def test_recorded_slot_leaves_out_the_leakage():
+    table = corner_train()
+    pulse = modelbench.pulse_parameters(table, 1.2)
+    envelope, step = modelbench.recorded_slot(table, 4.0e9, pulse["region"])
+    assert len(envelope) * step == pytest.approx(32e-9, rel=1e-9)
+    # the analytic envelope ripples where the pulse's sidelobes reach 0 Hz, but keeps its
+    # energy: A^2 times the integral of the trapezoid squared, W - edge / 3
+    assert np.sum(np.abs(envelope) ** 2) * step == pytest.approx(0.2 ** 2 * (1.0e-9 - 100e-12 / 3), rel=0.01)
+    # 40 dB down the leakage would be 2 mV
+    assert np.median(np.abs(envelope)) < 1e-4
+
+
+def test_recorded_slot_needs_a_whole_period_and_its_gap():
+    table = corner_train()
+    pulse = modelbench.pulse_parameters(table, 1.2)
+    short = {name: values[table["time"] > 20e-9] for name, values in table.items()}
+    with pytest.raises(ModelError):
+        modelbench.recorded_slot(short, 4.0e9, pulse["region"])
+    with pytest.raises(MeasureError):
+        modelbench.recorded_slot(table, 4.0e9, (pulse["region"][0] - 28e-9, pulse["region"][1] - 28e-9))
+
+
+def test_corner_mask_of_a_known_train():
+    table = corner_train(leakage_db=80.0)
+    pulse = modelbench.pulse_parameters(table, 1.2)
+    figures = modelbench.corner_mask(table, 4.0e9, 0.2 * 10 ** (-80 / 20), pulse["region"])
+    assert figures["psd_prbs_peak_dbm_mhz"] == pytest.approx(RANDOM_PEAK_DBM, abs=0.2)
+    assert figures["mask_margin_3100_10600_db"] == pytest.approx(-41.3 - RANDOM_PEAK_DBM, abs=0.2)
+    worst = min(value for name, value in figures.items() if name.endswith("_db") and name != "mask_margin_db")
+    assert figures["mask_margin_db"] == worst
+    assert 0.96 <= figures["mask_margin_ghz"] <= 12.0
+
+
+def test_leakage_line_sets_the_margin_when_high():
+    # 10 dB below the pulse peak the leakage line, 0.02 V peak, is -20 dBm at the carrier
+    table = corner_train()
+    pulse = modelbench.pulse_parameters(table, 1.2)
+    figures = modelbench.corner_mask(table, 4.0e9, 0.02, pulse["region"])
+    assert figures["mask_margin_db"] == pytest.approx(-41.3 - 10 * np.log10(0.02 ** 2 / 200 / 1e-3), abs=0.05)
+    assert figures["mask_margin_ghz"] == pytest.approx(4.0, abs=0.001)
+
+
+def test_transistor_pulse_mask_of_a_known_train():
+    time, out = burst_train(width=1.0e-9, starts=(33e-9,), stop=42e-9)
+    table = {"time": time, "out": out, "tank": np.sin(2 * np.pi * 4.0e9 * time)}
+    found = modelbench.transistor_pulse(table)
+    assert found["bandwidth_hz"] == pytest.approx(1.4754e9, rel=0.02)
+    assert found["psd_peak_dbm_mhz"] == pytest.approx(RANDOM_PEAK_DBM, abs=0.2)
+    assert found["mask"]["mask_margin_transistor_3100_10600_db"] == pytest.approx(-41.3 - RANDOM_PEAK_DBM, abs=0.2)
+
+
+def test_mask_figures_name_each_segment():
+    centres = np.arange(500, 12001) * 1e6
+    level = np.where(np.abs(centres - 1.3e9) < 1, -70.0, -90.0)
+    figures = modelbench.mask_figures("mask_margin", centres, level)
+    assert figures["mask_margin_db"] == pytest.approx(-5.3)
+    assert figures["mask_margin_ghz"] == pytest.approx(1.3)
+    assert figures["mask_margin_limit_dbm"] == -75.3
+    assert figures["mask_margin_960_1610_db"] == pytest.approx(-5.3)
+    assert figures["mask_margin_3100_10600_db"] == pytest.approx(48.7)
+    assert figures["mask_margin_10600_12000_db"] == pytest.approx(38.7)
 
 
 def test_switching_point_of_an_inverter_sweep():
