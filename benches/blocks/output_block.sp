@@ -39,6 +39,8 @@ vsq sqsource 0 pulse(0 {vdd} 5n 50p 50p 15.95n 32n)
 rsq sqsource sq 1k
 ven ensource 0 pwl(0 {vdd*enable_at_start} 1n {vdd*enable_at_start} 1.05n {vdd})
 ren ensource en 1k
+vpol polsource 0 pwl(0 0 69.1n 0 69.15n {vdd})
+rpol polsource pol 1k
 vw0 w0source 0 {vdd*bit0}
 rw0 w0source wt0 1k
 vw1 w1source 0 {vdd*bit1}
@@ -57,7 +59,7 @@ xvblo vdd 0 nbias vblo ref_vblo
 xvbdrv vdd 0 nbias vbdrv ref_vbdrv
 
 * chain under test
-xpulse vdd 0 en sq 0 wt0 wt1 wt2 nbias bbp bbn pulse_former
+xpulse vdd 0 en sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 xmix tp tn vblo bbp bbn rfp rfn 0 mixer
 xdrv vdd 0 en rfp rfn vbdrv nbias outp outn driver
 
@@ -74,28 +76,32 @@ rload outp outn 100
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) i(vsup) v(vdd) v(xpulse.sqb) v(xpulse.delayn) v(xpulse.topp)
+save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) i(vsup) v(vdd) v(xpulse.sqb) v(xpulse.delayn) v(xpulse.topp) v(xpulse.topm)
 
-* two pulses at code wt, enable rising at 1 ns
-tran 4p 70n 0 4p
+* four pulses at code wt, enable rising at 1 ns
+* pol rises 0.1 ns after the third pulse starts, so that pulse (near 69 ns)
+* must still go out on bbp and the fourth (near 101 ns) on bbn. The two
+* polarities are compared on the last two pulses, because nbias here comes
+* from a bare diode and still moves the chain's delay by about 25 ps between
+* 37 and 69 ns.
+tran 1p 104n 0 4p
 
-* envelope as a half-period running max of |diff|, so the width is the span
-* of the half-peak crossings plus half a carrier period
 let diff = v(outp)-v(outn)
-let mag = abs(diff)
-meas tran pulse_peak max mag from=37n to=40n
 meas tran pulse_max max diff from=37n to=40n
 meas tran pulse_min min diff from=37n to=40n
+meas tran inverted_max max diff from=101n to=104n
+meas tran inverted_min min diff from=101n to=104n
 meas tran gap_max max diff from=10n to=35n
 meas tran gap_min min diff from=10n to=35n
-let half = pulse_peak/2
-meas tran rise when mag=half rise=1 from=37n to=40n
-meas tran fall when mag=half fall=last from=37n to=40n
+meas tran flip_max max diff from=73n to=100n
+meas tran flip_min min diff from=73n to=100n
 meas tran supply avg i(vsup) from=35n to=67n
 meas tran bb_high max v(bbp) from=37n to=40n
 meas tran bb_rise when v(bbp)=0.14 rise=1 from=37n to=40n
 meas tran bb_fall when v(bbp)=0.14 fall=1 from=37n to=40n
-meas tran bbn_max max v(bbn) from=37n to=40n
+meas tran bbn_high max v(bbn) from=101n to=104n
+meas tran bbn_max max v(bbn) from=69n to=72n
+meas tran bbp_max max v(bbp) from=101n to=104n
 let gate = v(xdrv.gatep)-v(xdrv.gaten)
 meas tran gate_max max gate from=37.3n to=37.8n
 meas tran gate_min min gate from=37.3n to=37.8n
@@ -104,19 +110,85 @@ meas tran vbdrv_dc avg v(vbdrv) from=10n to=30n
 meas tran idle_max max diff from=0.2n to=0.9n
 meas tran idle_min min diff from=0.2n to=0.9n
 
-let width_ns = (fall-rise+125p)*1e9
-let baseband_ns = (bb_fall-bb_rise)*1e9
 let out_mvpp = (pulse_max-pulse_min)*1e3
+let inverted_mvpp = (inverted_max-inverted_min)*1e3
 let leakage_db = 20*log10((pulse_max-pulse_min)/(gap_max-gap_min))
+let flip_leakage_db = 20*log10((pulse_max-pulse_min)/(flip_max-flip_min))
 let ivdd_ma = -supply*1e3
+let baseband_ns = (bb_fall-bb_rise)*1e9
 let gate_mvpk = (gate_max-gate_min)*500
 let disabled_mvpp = (idle_max-idle_min)*1e3
 let bb_high_mv = bb_high*1e3
+let bbn_high_mv = bbn_high*1e3
 let bbn_max_mv = bbn_max*1e3
+let bbp_max_mv = bbp_max*1e3
 let vblo_v = vblo_dc
 let vbdrv_v = vbdrv_dc
-print width_ns out_mvpp leakage_db ivdd_ma
-print baseband_ns gate_mvpk disabled_mvpp bb_high_mv bbn_max_mv vblo_v vbdrv_v
+print out_mvpp inverted_mvpp leakage_db flip_leakage_db ivdd_ma
+print baseband_ns gate_mvpk disabled_mvpp vblo_v vbdrv_v
+print bb_high_mv bbn_high_mv bbn_max_mv bbp_max_mv
+
+* envelope and phase by quadrature demodulation against the stand-in tank
+* The products are averaged over half a carrier period (125 samples of 1 ps),
+* which removes their 8 GHz term and adds only about 40 ps rms to each edge.
+linearize v(outp) v(outn)
+let carrier_hz = 4e9
+let diff = v(outp)-v(outn)
+let in_phase = integ(diff*cos(2*pi*carrier_hz*time))
+let quadrature = integ(diff*sin(2*pi*carrier_hz*time))
+let points = length(time)
+let span = 125
+let first_i = in_phase[span,points-1] - in_phase[0,points-1-span]
+let first_q = quadrature[span,points-1] - quadrature[0,points-1-span]
+let env = sqrt(first_i*first_i + first_q*first_q)*4*carrier_hz
+let shifted = time[0,points-1-span]
+setscale shifted
+settype time shifted
+
+meas tran peak_0 max env from=69n to=72n
+meas tran peak_1 max env from=101n to=103.8n
+let low_0 = 0.1*peak_0
+let mid_0 = 0.5*peak_0
+let high_0 = 0.9*peak_0
+let low_1 = 0.1*peak_1
+let mid_1 = 0.5*peak_1
+let high_1 = 0.9*peak_1
+meas tran rise_low_0 when env=low_0 rise=1 from=69n to=72n
+meas tran rise_mid_0 when env=mid_0 rise=1 from=69n to=72n
+meas tran rise_high_0 when env=high_0 rise=1 from=69n to=72n
+meas tran fall_high_0 when env=high_0 fall=last from=69n to=72n
+meas tran fall_mid_0 when env=mid_0 fall=last from=69n to=72n
+meas tran fall_low_0 when env=low_0 fall=last from=69n to=72n
+meas tran rise_low_1 when env=low_1 rise=1 from=101n to=103.8n
+meas tran rise_mid_1 when env=mid_1 rise=1 from=101n to=103.8n
+meas tran rise_high_1 when env=high_1 rise=1 from=101n to=103.8n
+meas tran fall_high_1 when env=high_1 fall=last from=101n to=103.8n
+meas tran fall_mid_1 when env=mid_1 fall=last from=101n to=103.8n
+meas tran fall_low_1 when env=low_1 fall=last from=101n to=103.8n
+
+* carrier phase of the fourth pulse against the third, at each one's middle
+let centre_0 = (rise_mid_0+fall_mid_0)/2
+let centre_1 = (rise_mid_1+fall_mid_1)/2
+meas tran i_0 find first_i at=$&centre_0
+meas tran q_0 find first_q at=$&centre_0
+meas tran i_1 find first_i at=$&centre_1
+meas tran q_1 find first_q at=$&centre_1
+let norm = sqrt((i_0*i_0+q_0*q_0)*(i_1*i_1+q_1*q_1))
+let cosine = (i_0*i_1+q_0*q_1)/norm
+let sine = (i_0*q_1-q_0*i_1)/norm
+
+let width_ns = (fall_mid_0-rise_mid_0)*1e9
+let rise_ns = (rise_high_0-rise_low_0)*1e9
+let fall_ns = (fall_low_0-fall_high_0)*1e9
+let width_inverted_ns = (fall_mid_1-rise_mid_1)*1e9
+let rise_inverted_ns = (rise_high_1-rise_low_1)*1e9
+let fall_inverted_ns = (fall_low_1-fall_high_1)*1e9
+let amplitude_step_db = 20*log10(peak_1/peak_0)
+let width_step_ns = width_inverted_ns-width_ns
+let phase_step_deg = 180/pi*atan(sine/cosine) + 180*(cosine lt 0)
+print width_ns rise_ns fall_ns
+print width_inverted_ns rise_inverted_ns fall_inverted_ns
+print amplitude_step_db width_step_ns phase_step_deg
 
 * width at codes 0, 4 and 7, enabled from the start so that nbias has settled
 * The chain (sqb rising to delayn falling) and the gate output are printed
