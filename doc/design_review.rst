@@ -307,6 +307,187 @@ No circuit of the project was read in that review.
      - model.trail_jitter_noise_estimate_fs at every corner (model bench,
        described under Model of the output).
 
+Review of the signed-off macro and the plan's additions
+-------------------------------------------------------
+
+The signed-off macro was run again on a fresh clone and its waveforms were
+read, with review transients added (EN low for 40 ns, four more crossings,
+each corner's final trim run taken as a pulse train against the indoor
+emission mask). One independent reader then read the plan's additions
+(bi-phase, pulse shape, power-down) against the as-built cells by hand. The
+findings and their fixes, as recorded in the quietpulse plan review, section
+Review of the signed-off macro and the plan's additions, are below with the
+runs of this project that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - With EN low the macro draws 2.56 mA at tt, a tenth of its running
+       current, because the nbias buffer's shunt and the replica legs stay on.
+     - medium
+     - A PD pin. PD high opens the amplifier's foot, turns the PMOS source
+       off, clamps nbias and the three gate lines to VSS and turns every
+       replica leg off. EN keeps its idle state with the bias on.
+     - Row pd_current (mode bench) at every corner.
+   * - R20
+     - The comb's peak line is 3.1 to 5.5 dB over -41.3 dBm/MHz, and even
+       with a random polarity the near-rectangular pulse misses the
+       0.96 to 1.61 GHz band by 4.0 to 8.4 dB.
+     - high for a product
+     - POL with a PRBS, and envelope edges of about 0.35 ns made by a
+       current-limited inverter that slews each gate's last stage.
+     - Rows mask_margin (model, every corner) and mask_margin_transistor
+       (tt).
+   * - R21
+     - CI took 39 min 28 s on another 8-core machine, and the model-moving
+       fault reran the model bench at six corners.
+     - medium
+     - The model fault fails bandwidth_typical, held at tt alone. The model
+       bench simulates only the trim readings, the vco and chain benches and
+       the trim readings are shorter.
+     - Simulation times of the whole CI run (Simulation time).
+   * - R22
+     - An EN-only power-down would restart nbias from a clamp and fail the
+       settling row at every corner.
+     - high
+     - EN keeps the idle state, PD is a separate pin with a wake time.
+     - Rows enable_settle and enable_overshoot (vco bench from the idle
+       state), row wake.
+   * - R23
+     - With the replica legs off, the AC-coupled gate lines recharge in 11 to
+       60 ns from their own legs.
+     - high
+     - A wake boost. After PD falls a timer (a MIM discharged at a fraction
+       of IBIAS) connects copies of the vbdrv, vblo and vbclk legs to their
+       lines for about 60 ns. The wake deck takes the wake as the time until
+       every line and the supply current stay within 1% of their idle
+       values, 71 to 91 ns at the six corners (schematic).
+     - Row wake (at most 120 ns, the datasheet's wake time) at every corner;
+       rows wake_width and wake_amplitude.
+   * - R24
+     - A kick that acts before the tails conduct decays, so a bench that
+       starts the tails late never starts the tank or the dividers.
+     - high (sign-off)
+     - The tank kick is pushed four times over the first 0.9 ns after each EN
+       rise, the divider kick over 1 ns. The mode bench kicks again at its
+       second EN rise.
+     - Mode bench (a pulse after the wake at every corner), vco bench.
+   * - R25
+     - PD rising while SQ is low: div32's clear forces SQ high as nbias
+       collapses, and a ramp node stalls mid-rail.
+     - high
+     - A 0.3 um NMOS on each ramp node holds it low while the internal
+       enable is low. Without the clamps the pulse former alone drew 11 uA
+       with the ramps at 0.25 to 1.2 V (scratch deck at tt, schematic).
+     - Row pd_current (mode bench, PD rising 58 ns after EN with SQ low).
+   * - R26
+     - The leaking carrier is one line that the polarity does not spread, so
+       the mask needs it 36 dB down.
+     - low
+     - The model adds the measured leakage as one line after the polarity.
+     - Rows leakage_mask and leakage_mask_mismatch (36 dB), mask_margin.
+   * - R27
+     - The margin 2.4 GHz below the carrier depends on the edge's shape, so a
+       trapezoid fitted to an exponential edge passes a corner that fails.
+     - medium
+     - The model's mask figure takes the complex envelope of the pulse
+       recorded at its corner.
+     - mask_margin (model) and mask_margin_transistor (tt).
+
+Review of the power-down, bi-phase and shape changes
+----------------------------------------------------
+
+Before they were built, the changes (one internal enable, clamps, edge
+shaping, the flip-flop, the benches, rows and CI time) were reviewed by one
+reader who had only the specification and the changed plan, and who worked
+cases by hand without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R28
+     - A current-limited stage driving the rsil attenuator directly gives a
+       concave rise and a faster fall, about 27 dB down in the low band, and
+       the driver pair compresses the edges further.
+     - high
+     - The limited current slews the gate of the last, full-size inverter
+       instead, so the attenuator sees the inverter's own transfer curve
+       swept at a fixed rate. Edges at the output are 0.33 to 0.42 ns and
+       one pulse's spectrum in 0.96 to 1.61 GHz lies 32.5 to 38.9 dB under
+       its peak at tt, ss_cold, ss_cold_bcs and ff_hot (trim bench final
+       runs, schematic).
+     - mask_margin at every corner, mask_margin_transistor at tt, both
+       taken after the driver.
+   * - R29
+     - Trim readings of 52 ns miss the second falling DIVOUT edge at code 13
+       on slow capacitors.
+     - high
+     - Readings of 60 ns.
+     - Trim bench at every corner.
+   * - R30
+     - A mode bench that waits the 1 us wake limit at a 4 ps step would cost
+       about 33 CPU minutes a corner.
+     - high
+     - The datasheet's wake time is 120 ns and the row wake holds the wake
+       deck to it. The mode bench raises EN 120 ns after PD.
+     - Row wake, mode bench.
+   * - R31
+     - POL changing every 32 ns is sampled correctly by a flip-flop on the
+       wrong edge too, so a planted slip could pass.
+     - medium
+     - In the trim bench's final run POL is high from 40 to 58 ns only, so
+       only the falling edge near 50 ns sees a 1.
+     - Row biphase_phase_typical and the planted fault.
+   * - R32
+     - PD at 52 ns can land while SQ is still high.
+     - medium
+     - PD rises 58 ns after EN.
+     - Mode bench.
+   * - R33
+     - PD must open every path from VDD, not just the named legs.
+     - medium
+     - The amplifier's foot, the source, the vblo pull-up leg and the three
+       mirror gates are all switched, and the lines are clamped.
+     - Row pd_current, from a transient.
+   * - R34
+     - PD falling with EN high lets the tails start before the lines have
+       settled.
+     - medium
+     - No circuit. The datasheet asks for EN low while PD falls and for EN to
+       rise one wake time later. PD falling with EN high is not simulated.
+     - Datasheet, Power-down.
+   * - R35
+     - 1% of nbias is 5 mV, 5 to 7% of a tail current.
+     - low
+     - The wake deck also waits for the supply current to be within 1% of
+       its idle value, which covers the tails' share of nbias.
+     - Row wake.
+   * - R36
+     - The 36 dB leakage that the mask needs had no row over the mismatch
+       samples.
+     - low
+     - Row leakage_mask_mismatch at 10 samples.
+     - leakage_mask_mismatch.
+   * - R37
+     - A phase taken over a nominal 32 ns shift is off by hundreds of degrees
+       with a 1% carrier error.
+     - low
+     - Each pulse's phase is taken against the tank.
+     - pytest cases of the polarity measurement.
+
 Runs that cover the findings
 ----------------------------
 
