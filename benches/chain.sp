@@ -8,7 +8,7 @@ quietpulse whole chain at FT = 8, WT = 4
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(divout) v(outp) v(outn) v(vdd) i(vsense)
-tran 1p 72n 0 4p
+tran 1p 76n 0 4p
 let tank = v(xdut.tp) - v(xdut.tn)
 let out = v(outp) - v(outn)
 let supply = v(vdd)

@@ -19,9 +19,9 @@ Block diagram
 
 ::
 
-     IBIAS EN                          VTUNE  FT[3:0]
-       |    |                            |      |
-     +-v----v--+ tail  +------------------v------v--+
+     IBIAS EN PD                       VTUNE  FT[3:0]
+       |    | |                          |      |
+     +-v----v-v+ tail  +------------------v------v--+
      |  bias   |------>|  vco_core                  |<--- coil (lumped, centre tap on VDD)
      +---------+       +-----+----------------+-----+
        nbias, vb*            | tank TP/TN     | tank TP/TN
@@ -30,9 +30,10 @@ Block diagram
                      | CML /2 /2,   |   +-----^------+           +--------+
                      | CML to CMOS  |         | BBP/BBN
                      +-------+------+   +-----+--------+
-                       1 GHz |          | pulse_former |<--- WT[2:0]
-                     +-------v------+SQ |  delay, AND, |
-                     | div32 static |-->|  matched AND |
+                       1 GHz |          | pulse_former |<--- WT[2:0], POL
+                     +-------v------+SQ |  delay, POL  |
+                     | div32 static |-->|  flip-flop,  |
+                     |              |   |  two gates   |
                      +-------+------+   +--------------+
                              +--> DIVOUT
 
@@ -57,8 +58,16 @@ Pins
    * - EN
      - input
      - High runs the VCO, dividers, pulse former and driver. Low opens every
-       tail switch and holds the divider at the count just after DIVOUT
-       rises.
+       tail switch, holds the divider at the count just after DIVOUT rises
+       and clears the polarity, while the bias stays on (idle).
+   * - PD
+     - input
+     - High powers the macro down: bias, replica legs and tails off, every
+       block held as with EN low. EN has no effect while PD is high.
+   * - POL
+     - input
+     - Pulse polarity, taken on the falling edge of DIVOUT and applied to the
+       next pulse. 0 sends the pulse as with POL absent, 1 sends it inverted.
    * - VTUNE
      - input
      - Varactor control, held at 0.6 V
@@ -73,8 +82,8 @@ Pins
      - Pulse output into 100 ohm differential
    * - DIVOUT
      - output
-     - CMOS carrier / 128 for the trim program, into up to 2 pF. High while
-       EN is low.
+     - CMOS carrier / 128 for the trim program and the polarity timing,
+       into up to 2 pF. High while EN is low or PD is high.
 
 Operating range
 ---------------

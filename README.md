@@ -10,9 +10,9 @@ resistively loaded differential driver. The carrier and the pulse width are set
 once in production by a trim program that reads DIVOUT and the pulse width.
 
 ```
- IBIAS EN                          VTUNE  FT[3:0]
-   |    |                            |      |
- +-v----v--+ tail  +------------------v------v--+
+ IBIAS EN PD                       VTUNE  FT[3:0]
+   |    | |                          |      |
+ +-v----v-v+ tail  +------------------v------v--+
  |  bias   |------>|  vco_core                  |<--- coil (lumped, centre tap on VDD)
  +---------+       +-----+----------------+-----+
    nbias, vb*            | tank TP/TN     | tank TP/TN
@@ -21,9 +21,10 @@ once in production by a trim program that reads DIVOUT and the pulse width.
                  | CML /2 /2,   |   +-----^------+           +--------+
                  | CML to CMOS  |         | BBP/BBN
                  +-------+------+   +-----+--------+
-                   1 GHz |          | pulse_former |<--- WT[2:0]
-                 +-------v------+SQ |  delay, AND, |
-                 | div32 static |-->|  matched AND |
+                   1 GHz |          | pulse_former |<--- WT[2:0], POL
+                 +-------v------+SQ |  delay, POL  |
+                 | div32 static |-->|  flip-flop,  |
+                 |              |   |  two gates   |
                  +-------+------+   +--------------+
                          +--> DIVOUT
 ```
