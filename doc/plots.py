@@ -19,9 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # The script is run by path, so the project's package is put on the path by hand.
 sys.path.insert(0, str(ROOT))
 
-from quietpulse import measure, model
+from quietpulse import measure, model, modelbench, trim
 from quietpulse.measure import MeasureError
 from quietpulse.model import ModelError
+from quietpulse.trimbench import READINGS
 from quietpulse.waveform import WaveformError, column, read_table, uniform
 
 DEFAULT_RUN = "build/signoff/quietpulse"
@@ -34,16 +35,14 @@ WIDTH_CODES = 8
 CARRIER_BAND_GHZ = (3.88, 4.12)
 WIDTH_BAND_NS = (0.75, 1.25)
 STARTUP_LIMIT_NS = 20.0
-EMISSION_LIMIT_DBM_MHZ = -41.3
 
 PULSE_AFTER = 20e-9
 PULSE_SPAN = 3e-9
-SPECTRUM_SPAN_HZ = (2e9, 6e9)
+MASK_SPAN_HZ = (0.5e9, 12e9)
 STARTUP_SPAN = 20e-9
 
-# the rebuilt model may differ from the bench's by the rounding of its printed parameters
-EDGE_TOLERANCE_GHZ = 0.01
-LEVEL_TOLERANCE_DB = 0.1
+# the rebuilt mask spectrum may differ from the bench's by the rounding of its printed figures
+MARGIN_TOLERANCE_DB = 0.05
 
 SIZE_INCHES = (6.0, 3.5)
 DPI = 100
@@ -51,7 +50,7 @@ CAPTION_SIZE = 7
 CAPTION_WIDTH = 115
 
 MACRO_SOURCE = "whole macro, schematic blocks with the extracted VCO core"
-PATH_SOURCE = "model bench: the macro's pulse path without div32, extracted VCO core"
+TRIM_SOURCE = "trim bench: readings at 1.2 V and 27 C of each corner's process, whole macro"
 
 
 class PlotError(RuntimeError):
@@ -164,28 +163,11 @@ def read_figures(path):
     return BenchFigures(path, figures)
 
 
-def model_parameters(figures):
-    return model.Parameters(
-        carrier_hz=figures["carrier_ghz"] * 1e9,
-        amplitude_v=figures["amplitude_mv"] * 1e-3,
-        width_s=figures["width_ns"] * 1e-9,
-        rise_s=figures["rise_ps"] * 1e-12,
-        fall_s=figures["fall_ps"] * 1e-12,
-        leakage_db=figures["leakage_db"],
-        lead_jitter_s=figures["lead_jitter_fs"] * 1e-15,
-        trail_jitter_s=figures["trail_jitter_noise_estimate_fs"] * 1e-15)
-
-
-def check_rebuilt(figures, result):
-    """Fail when the model rebuilt here does not give the bench's own figures."""
-    pairs = [("low_ghz", result.low_hz / 1e9, EDGE_TOLERANCE_GHZ),
-             ("high_ghz", result.high_hz / 1e9, EDGE_TOLERANCE_GHZ),
-             ("psd_noise_like_dbm_mhz", result.noise_like_dbm_per_mhz, LEVEL_TOLERANCE_DB),
-             ("psd_peak_dbm_mhz", result.peak_dbm_per_mhz, LEVEL_TOLERANCE_DB)]
-    for name, rebuilt, tolerance in pairs:
-        if abs(rebuilt - figures[name]) > tolerance:
-            raise PlotError(f"{figures.path}: the model rebuilt from the printed parameters gives "
-                            f"{name} = {rebuilt:.6g}, the bench printed {figures[name]:.6g}")
+def check_rebuilt(figures, name, rebuilt):
+    """Fail when the spectrum rebuilt here does not give the bench's own margin."""
+    if abs(rebuilt - figures[name]) > MARGIN_TOLERANCE_DB:
+        raise PlotError(f"{figures.path}: the spectrum rebuilt from the bench's records gives "
+                        f"{name} = {rebuilt:.6g}, the bench printed {figures[name]:.6g}")
 
 
 def last_pulse(table, margin):
@@ -248,69 +230,96 @@ def pulse_plot(run, values):
     return finish(figure, axes)
 
 
-def spectrum_plot(run):
+def mask_plot(run):
     folder = run / "spec" / "model" / "tt"
     figures = read_figures(folder / "command.log")
-    spectrum = model.output_spectrum(model_parameters(figures))
-    result = model.figures(spectrum)
-    check_rebuilt(figures, result)
-    centres, band_dbm = spectrum.bands()
-    keep = (centres >= SPECTRUM_SPAN_HZ[0]) & (centres <= SPECTRUM_SPAN_HZ[1])
+    vdd = 1.2
 
-    # one transistor pulse, scaled so that its peak meets the noise-like level
+    # the corner's recorded pulse as a PRBS9 train, with its leakage line
+    corner = read_table(require_file(folder / "corner_pulse.txt"))
+    pulse = modelbench.pulse_parameters(corner, vdd)
+    leakage = pulse["amplitude_v"] * 10 ** (-pulse["leakage_db"] / 20)
+    envelope, step = modelbench.recorded_slot(corner, pulse["carrier_hz"], pulse["region"])
+    train = model.recorded_train(pulse["carrier_hz"], envelope, step, leakage, model.prbs9())
+    centres, level = model.bands(*model.real_output(train))
+    margin = model.worst_margin(model.mask_margins(centres, level))
+    check_rebuilt(figures, "mask_margin_db", margin.margin_db)
+
+    # one transistor pulse of the whole macro, |P(f)|^2 / T
     ft_code = figures.code("ft_code", FREQUENCY_CODES)
     wt_code = figures.code("wt_code", WIDTH_CODES)
     table = read_table(require_file(folder / f"macro_ft{ft_code}_wt{wt_code}.txt"))
-    (time, out), _ = last_pulse(table, PULSE_SPAN)
-    record_time, record = uniform(time, out, measure.RESAMPLE_STEP)
-    frequency, energy = model.real_spectrum(record_time, record - record.mean())
-    shape_db = 10 * np.log10(np.maximum(energy, 1e-300))
-    shown = (frequency >= SPECTRUM_SPAN_HZ[0]) & (frequency <= SPECTRUM_SPAN_HZ[1])
-    shape_db = shape_db - shape_db.max() + result.noise_like_dbm_per_mhz
+    macro = modelbench.transistor_pulse(table)
+    check_rebuilt(figures, "mask_margin_transistor_db", macro["mask"]["mask_margin_transistor_db"])
+    time, tank, out = table["time"], column(table, "tank"), column(table, "out")
+    carrier = measure.carrier_frequency(time, tank, 20e-9, time[-1])
+    grid, env = measure.envelope(time, out, carrier)
+    start, stop = measure.last_pulse(grid, env, after=20e-9)
+    record_time, record = uniform(*measure.window(time, out, start - modelbench.PULSE_MARGIN,
+                                                  stop + modelbench.PULSE_MARGIN), measure.RESAMPLE_STEP)
+    macro_centres, macro_level = model.random_polarity_density(record_time, record - record.mean(),
+                                                               model.DIVIDE_RATIO / carrier)
 
     figure, axes = new_figure(
-        f"Output spectrum at tt: -10 dB band {result.low_hz / 1e9:.2f} to {result.high_hz / 1e9:.2f} GHz",
-        f"model, parameters from the model bench at tt (ft {ft_code}, wt {wt_code}); pulse shape from the "
-        f"same bench's run of the {MACRO_SOURCE}")
-    axes.axvspan(result.low_hz / 1e9, result.high_hz / 1e9, color="tab:green", alpha=0.12,
-                 label=f"-10 dB band, {result.bandwidth_hz / 1e9:.2f} GHz")
-    axes.plot(centres[keep] / 1e9, band_dbm[keep], color="tab:blue", linewidth=0.5,
+        f"Output with a random polarity at tt: {margin.margin_db:.1f} dB under the indoor mask",
+        f"model with PRBS9 on POL, the recorded pulse and leakage of the model bench at tt (ft {ft_code}, "
+        f"wt {wt_code}); transistor pulse from the same bench's run of the {MACRO_SOURCE}; "
+        "0 dBi antenna, both halves of the real output")
+    keep = (centres >= MASK_SPAN_HZ[0]) & (centres <= MASK_SPAN_HZ[1])
+    axes.plot(centres[keep] / 1e9, level[keep], color="tab:blue", linewidth=0.4,
               label="model, dBm in each 1 MHz")
-    axes.plot(frequency[shown] / 1e9, shape_db[shown], color="tab:orange", linewidth=1.0,
-              label="one transistor pulse, shape only")
-    axes.axhline(result.noise_like_dbm_per_mhz, color="tab:purple", linestyle="--", linewidth=0.8,
-                 label=f"noise-like level, {result.noise_like_dbm_per_mhz:.1f} dBm/MHz")
-    axes.axhline(EMISSION_LIMIT_DBM_MHZ, color="tab:red", linewidth=1.0,
-                 label=f"indoor UWB emission limit, 0 dBi antenna ({EMISSION_LIMIT_DBM_MHZ} dBm/MHz)")
-    top = max(result.peak_dbm_per_mhz, EMISSION_LIMIT_DBM_MHZ)
-    axes.set_ylim(result.noise_like_dbm_per_mhz - 45, top + 24)
-    axes.set_xlim(SPECTRUM_SPAN_HZ[0] / 1e9, SPECTRUM_SPAN_HZ[1] / 1e9)
+    axes.plot(macro_centres / 1e9, macro_level, color="tab:orange", linewidth=1.0,
+              label="transistor pulse, |P(f)|^2 / T")
+    for number, (low, high, limit) in enumerate(model.INDOOR_MASK):
+        axes.plot([low / 1e9, high / 1e9], [limit, limit], color="tab:red", linewidth=1.2,
+                  label="indoor UWB limit, 0 dBi" if number == 0 else None)
+    axes.plot(margin.frequency_hz / 1e9, margin.limit_dbm - margin.margin_db, color="black", marker="v",
+              markersize=6, linestyle="none", label=f"least margin, {margin.frequency_hz / 1e9:.2f} GHz")
+    axes.set_xlim(MASK_SPAN_HZ[0] / 1e9, MASK_SPAN_HZ[1] / 1e9)
+    axes.set_ylim(-150, -30)
     axes.set_xlabel("frequency (GHz)", fontsize=8)
     axes.set_ylabel("PSD (dBm/MHz)", fontsize=8)
-    axes.legend(fontsize=6, loc="upper center", ncol=2, framealpha=0.9)
+    axes.legend(fontsize=6, loc="lower center", ncol=2, framealpha=0.9)
     return finish(figure, axes, legend=False)
 
 
-def code_plot(run, corners, sweep, chosen, at_corner, count, quantity, unit, band, title, label):
-    """One line a corner over the sweep figures `{sweep}{code}_{unit}`, and the chosen code's marker."""
+def trim_plot(run, corners, values, carrier):
+    """The trim program's fit through each corner's two readings, and the chosen code at the corner."""
+    if carrier:
+        title, unit, band, count = "Carrier against trim code", "GHz", CARRIER_BAND_GHZ, FREQUENCY_CODES
+        label, row = "trim code FT", "carrier"
+    else:
+        title, unit, band, count = "Pulse width at half envelope against width code", "ns", WIDTH_BAND_NS, WIDTH_CODES
+        label, row = "width code WT", "width"
     figure, axes = new_figure(
-        title, f"{PATH_SOURCE}; lines at 1.2 V and 27 C of each corner's process, "
-               "markers at the chosen code at the corner's own supply and temperature")
+        title, f"{TRIM_SOURCE}; lines are the trim program's fit through the two readings (dots), markers "
+               "the chosen code at the corner's own supply and temperature (sign-off row)")
     colours = corner_colours(corners)
     axes.axhspan(*band, color="tab:green", alpha=0.12, label=f"{band[0]:g} to {band[1]:g} {unit}")
     codes = np.arange(count)
     for corner in corners:
-        figures = read_figures(run / "spec" / "model" / corner / "command.log")
-        readings = [figures[f"{sweep}{code}_{unit.lower()}"] for code in codes]
-        axes.plot(codes, readings, color=colours[corner], linewidth=1.0, marker=".", markersize=4,
-                  label=corner)
-        axes.plot(figures.code(chosen, count), figures[at_corner], color=colours[corner], marker="D",
-                  markersize=6, markeredgecolor="black", markeredgewidth=0.6, linestyle="none")
+        figures = read_figures(run / "spec" / "trim" / corner / "command.log")
+        if carrier:
+            readings = [(code, figures[f"divout_ft{code}_mhz"] * 1e6) for code, _ in READINGS]
+            fit = trim.frequency_fit(readings)
+            line = np.array([trim.carrier_at(fit, code) for code in codes]) / 1e9
+            dots = [(code, trim.DIVIDE_RATIO * divout / 1e9) for code, divout in readings]
+            chosen = figures.code("ft_code", count)
+        else:
+            readings = [(code, figures[f"width_wt{code}_ns"] * 1e-9) for _, code in READINGS]
+            offset, slope = trim.width_fit(readings)
+            line = (offset + slope * codes) * 1e9
+            dots = [(code, width * 1e9) for code, width in readings]
+            chosen = figures.code("wt_code", count)
+        axes.plot(codes, line, color=colours[corner], linewidth=1.0, label=corner)
+        axes.plot(*zip(*dots), color=colours[corner], marker="o", markersize=4, linestyle="none")
+        axes.plot(chosen, row_value(values, row, corner), color=colours[corner], marker="D", markersize=6,
+                  markeredgecolor="black", markeredgewidth=0.6, linestyle="none")
     axes.plot([], [], color="0.6", marker="D", markersize=6, markeredgecolor="black", markeredgewidth=0.6,
               linestyle="none", label="chosen code")
     axes.set_xticks(codes)
     axes.set_xlabel(label, fontsize=8)
-    axes.set_ylabel(f"{quantity} ({unit})", fontsize=8)
+    axes.set_ylabel(f"{row} ({unit})", fontsize=8)
     return finish(figure, axes, outside=True)
 
 
@@ -350,13 +359,9 @@ def draw(run):
     check_corners(corners, values)
     return {
         "pulse_tt.png": pulse_plot(run, values),
-        "spectrum_tt.png": spectrum_plot(run),
-        "carrier_codes.png": code_plot(
-            run, corners, "carrier_ft", "ft_code", "carrier_ghz", FREQUENCY_CODES, "carrier", "GHz",
-            CARRIER_BAND_GHZ, "Carrier against trim code", "trim code FT"),
-        "width_codes.png": code_plot(
-            run, corners, "width_wt", "wt_code", "width_ns", WIDTH_CODES, "width", "ns",
-            WIDTH_BAND_NS, "Pulse width at half envelope against width code", "width code WT"),
+        "mask_tt.png": mask_plot(run),
+        "carrier_codes.png": trim_plot(run, corners, values, carrier=True),
+        "width_codes.png": trim_plot(run, corners, values, carrier=False),
         "startup.png": startup_plot(run, corners, values),
     }
 
