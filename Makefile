@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := bias_loop vco_block divider_block output_block trim model
+BLOCK_BENCHES := bias_loop vco_block divider_block output_block wake mode trim model
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
 .PHONY: all requirements layout chain blocks crossings montecarlo polarity-timing pytest signoff test datasheet clean

@@ -127,14 +127,107 @@ every 128 carrier cycles while EN stays high.
 
 .. image:: plots/startup.png
 
+Polarity
+--------
+
+POL inverts chosen pulses. A static master-slave flip-flop in the pulse former
+takes POL on the falling edge of SQ, the divider's internal square wave, and
+holds it through the next rising edge, so the pulse that follows carries that
+polarity and the polarity never changes inside a pulse. POL = 0 sends the
+pulse to the mixer's bbp input, POL = 1 to bbn, which inverts the carrier
+under the envelope. EN low or PD high clears the flip-flop to 0. The first
+pulse after EN takes the POL that was present at the first falling edge of
+DIVOUT, about 16 ns after EN.
+
+The integrator should change POL on the rising edge of DIVOUT. That edge is
+half a period, 16 ns, from the sampling edge on either side, so any
+reasonable logic meets setup and hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing about the falling edge of DIVOUT (2 pF)
+     - Value
+     - Source and run
+   * - Sampling point, before DIVOUT falls
+     - {POL_POINT}
+     - polarity bench (``make polarity-timing``), schematic
+   * - Setup (POL stable before DIVOUT falls)
+     - {POL_SETUP}
+     - same
+   * - Hold (POL stable after DIVOUT falls)
+     - {POL_HOLD}
+     - same
+   * - Recommended change of POL
+     - rising edge of DIVOUT, 16 ns from the sampling edge
+     -
+
+The polarity bench drives the divider and the pulse former from a 1 GHz clock
+and moves a POL edge across the sampling edge in 50 ps steps, once rising and
+once falling at each offset. The flip-flop samples SQ, which leads DIVOUT by
+the output buffer's delay into 2 pF, so the window lies before DIVOUT's edge
+and a negative hold means that POL may already change that long before
+DIVOUT falls.
+
+The two polarities are mirror images down to the attenuators. Between a
+POL = 0 and a POL = 1 pulse the carrier phase steps by {BP_PHASE} degrees,
+the amplitude by at most {BP_AMP} dB and the width by at most {BP_WIDTH} ns
+(trim bench final run with POL changing, {CI_RUN}).
+
+Power-down
+----------
+
+EN low is the idle state. The tails are open and the divider is held, but
+IBIAS, the nbias buffer and the replica legs stay on, so every line is
+settled and the enable timing below holds. The macro then draws
+{IDLE_MA} mA.
+
+PD high is the power-down state. The nbias buffer's amplifier and source are
+switched off, nbias and the three gate lines (vblo, vbclk, vbdrv) are
+clamped to VSS, every replica leg and tail is off and every block is held as
+with EN low, whatever EN does. The macro then draws {PD_UA} uA from VDD
+(mode bench, mean over the last 10 ns of 26 ns with PD high, {CI_RUN}).
+IBIAS keeps flowing into its own diode and is not counted.
+
+After PD falls, a timer in the bias cell (a MIM discharged by a fraction of
+IBIAS) connects copies of the replica legs to the gate lines for about 60 ns,
+so the lines recharge in tens of nanoseconds. The wake deck, with EN low,
+finds every line and the supply current within 1% of their idle values
+{WAKE_NS} ns after PD falls ({CI_RUN}). The wake time is therefore given as
+120 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Rule
+   * - Enter power-down
+     - PD may rise at any time. The gates then stop a pulse under way (the
+       mode bench raises PD while SQ is low, between pulses).
+   * - Leave power-down
+     - Hold EN low while PD falls, and raise EN at least 120 ns (the wake
+       time) after PD has fallen.
+   * - EN after the wake
+     - The first pulse leaves {MODE_FIRST} ns after EN, with the width and
+       amplitude of a pulse before the power-down (mode bench).
+
+PD falling with EN high starts the tails before the lines have recharged. It
+is not simulated and its first pulses are not specified.
+
+The mode bench runs this sequence at every corner: EN rises at t = 0, a pulse
+leaves, PD rises 58 ns after EN while SQ is low, EN falls 10 ns later, PD
+falls after 26 ns and EN rises again 120 ns after that. The first pulse after
+that EN rise differs from the pulse before the power-down by at most
+{MODE_WIDTH} ns in width and {MODE_AMP} dB in amplitude ({CI_RUN}).
+
 Trim procedure
 --------------
 
 The trim is done once per part at 1.2 V and 27 C, through the FT and WT pins,
 with DIVOUT and the output pulse width as readings.
 
-1. Set FT = 2 and WT = 1, enable the macro and read the DIVOUT frequency and
-   the output pulse width at half envelope.
+1. Hold POL and PD low. Set FT = 2 and WT = 1, enable the macro and read
+   the DIVOUT frequency and the output pulse width at half envelope.
 2. Set FT = 13 and WT = 6 and read both again.
 3. Run the trim program on the readings. It fits 1/f^2 of the carrier
    (128 times DIVOUT) as a line in FT, because the tank's capacitance is
@@ -329,35 +422,29 @@ model bench's 1.561 GHz and still well above 1.0 GHz.
 Output spectrum
 ---------------
 
-Every pulse starts at the same carrier phase, so the output spectrum measured
-at 1 MHz resolution bandwidth is a comb of lines 31.25 MHz apart under the
-spectrum of one pulse, not a smooth density. All the power of each
-31.25 MHz slice sits in one 1 MHz bin, so the peak density is 10 log10(31.25)
-= 14.9 dB above that of a noise-like spectrum of the same power.
+Every pulse starts at the same carrier phase, so with POL held the output is
+a comb of lines 31.25 MHz apart under the spectrum of one pulse, and all the
+power of each 31.25 MHz slice sits in one 1 MHz bin. The peak line is then
+{COMB_PEAK} dBm/MHz (model), above the indoor UWB limit of -41.3 dBm/MHz for
+a 0 dBi antenna.
 
-The model puts the peak at -37.5 dBm/MHz at tt and -35.8 to -40.0 dBm/MHz
-over the corners (make signoff), against -41.3 dBm/MHz, the indoor UWB
-emission limit for a 0 dBi antenna. The comb exceeds that limit by 1.3 to
-5.5 dB, most at ff where the output is largest. A noise-like spectrum of the
-same power would lie at -50.8 to -54.9 dBm/MHz, 9.5 to 13.6 dB under the
-limit. Until the bi-phase input exists, an integrator who radiates the output
-must put at least 5.5 dB of loss between OUTP and OUTN and a 0 dBi antenna.
+With a pseudo-random sequence on POL the mean pulse is zero, the lines give
+way to a continuous density 10 log10(31.25) = 14.9 dB lower, and only the
+carrier that leaks between pulses stays a line. The pulse's envelope edges
+are shaped in the baseband drive to about 0.35 ns (10 to 90%) with rounded
+ends, so its sidelobes 2 to 3 GHz from the carrier are far down. The model
+takes each corner's recorded pulse and leakage as a PRBS9 train and compares
+both halves of the real output with the whole indoor mask of 47 CFR 15.517
+(-75.3 dBm/MHz from 0.96 to 1.61 GHz, -53.3 to 1.99 GHz, -51.3 to 3.1 GHz,
+-41.3 to 10.6 GHz and -51.3 above). The least margin is {MASK_MIN} dB
+({MASK_WHERE}), always at the carrier, where the main lobe meets -41.3
+dBm/MHz. The transistor pulse of the whole macro at tt, taken as a
+random-polarity train, gives {MASK_TR} dB.
 
-The bi-phase polarity input will invert chosen pulses at the mixer drive. Fed
-from a pseudo-random sequence, it makes the mean pulse zero, so the lines
-disappear and the power spreads into the noise-like density, about 15 dB
-lower at the same output power. The -10 dB bandwidth, which the pulse shape
-sets, does not change.
+.. image:: plots/mask_tt.png
 
-The first sidelobe is 14.1 to 14.8 dB below the main lobe in the model and
-12.3 dB in the spectrum of one transistor pulse at tt. The pulse edges are
-fast (the mixer commutes a baseband edge of a few tens of picoseconds), so
-the pulse is close to rectangular, whose first sidelobe is 13.3 dB down. The
-model's envelope edges are the 10 to 90% times of the measured envelope, which
-the envelope filter slows to 0.14 to 0.22 ns, so its sidelobe reads 1 to 2 dB
-better than the transistor pulse's.
-
-.. image:: plots/spectrum_tt.png
+The -10 dB bandwidth is {BW_MIN} to {BW_MAX} GHz and the first sidelobe
+{SL_MIN} to {SL_MAX} dB below the main lobe (model).
 
 .. image:: plots/pulse_tt.png
 

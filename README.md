@@ -143,12 +143,14 @@ doc/crossings.rst.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
 | IBIAS | input | 50 uA reference current into the macro |
-| EN | input | high runs the macro; low opens every tail switch and holds the divider at the count just after DIVOUT rises, so the first pulse follows a full count after EN |
+| EN | input | high runs the macro; low opens every tail switch, holds the divider at the count just after DIVOUT rises (so the first pulse follows a full count after EN) and clears the polarity, with the bias on (idle) |
+| PD | input | high powers the macro down (bias, replica legs and tails off, EN ignored); EN may rise 120 ns after PD falls |
+| POL | input | pulse polarity, taken on the falling edge of DIVOUT for the next pulse; change it on the rising edge of DIVOUT |
 | VTUNE | input | varactor control, 0.6 V |
 | FT3..FT0 | input | carrier trim code, a higher code gives a lower carrier |
 | WT2..WT0 | input | pulse width code, a higher code gives a wider pulse |
 | OUTP, OUTN | output | pulse output into 100 ohm differential |
-| DIVOUT | output | CMOS carrier / 128 for the trim program, into 2 pF; high while EN is low |
+| DIVOUT | output | CMOS carrier / 128 for the trim program and the POL timing, into 2 pF; high while EN is low or PD is high |
 
 ## Layout of the repository
 
@@ -195,6 +197,11 @@ The trim bench over 30 fixed-seed mismatch samples at tt runs outside CI and
 writes doc/montecarlo.rst from its run folders:
 
     make montecarlo
+
+POL's setup and hold about the falling edge of DIVOUT are measured outside CI
+at tt, ss_cold and ff_hot, and recorded in the datasheet:
+
+    make polarity-timing
 
 The datasheet's plots in doc/plots/ are drawn from the outputs of a finished
 `make signoff`:
