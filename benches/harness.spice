@@ -30,7 +30,14 @@ VWT0 wt0_source 0 {vdd*(wt-2*floor(wt/2))}
 Rwt2 wt2_source wt2 1k
 Rwt1 wt1_source wt1 1k
 Rwt0 wt0_source wt0 1k
-VPOL pol_source 0 pwl(0 0 40n 0 40.05n {vdd*polarity} 58n {vdd*polarity} 58.05n 0)
+* POL's edges take 200 ps and a held POL is a plain level. Its breakpoints
+* once stopped the reading and final runs at 58 ns with "timestep too small",
+* and POL is sampled 16 ns away from its edges.
+.if (polarity == 1)
+VPOL pol_source 0 pwl(0 0 40n 0 40.2n {vdd} 58n {vdd} 58.2n 0)
+.else
+VPOL pol_source 0 0
+.endif
 Rpol pol_source pol 1k
 VVTUNE vtune_source 0 0.6
 Rvtune vtune_source vtune 1k

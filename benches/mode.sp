@@ -18,16 +18,20 @@ Rpd pd_source pd 1k
 
 * start-up kicks after each EN rise
 * The tank and the CML latches have died out while EN was low, so both get
-* the charge of benches/enable.spice again, spread over the turn-on window.
-Vkickp kick_p 0 pwl(0 0 50p 1.6 300p 1.6 350p 3.2 600p 3.2 650p 4.8 900p 4.8 950p 6.4
-+ {en_again} 6.4 {en_again+50p} 8 {en_again+300p} 8 {en_again+350p} 9.6
-+ {en_again+600p} 9.6 {en_again+650p} 11.2 {en_again+900p} 11.2 {en_again+950p} 12.8)
-Ckickp kick_p xdut.tp 1f
-Bkickn kick_n 0 v=-v(kick_p)
-Ckickn kick_n xdut.tn 1f
-Vkick_divider kick_divider 0 pwl(0 0 1n 1.6 {en_again} 1.6 {en_again+1n} 3.2)
-Ckick_first kick_divider xdut.xprescaler.xfirst.master_p 1f
-Ckick_second kick_divider xdut.xprescaler.xsecond.master_p 1f
+* the charge of benches/enable.spice again after the second rise.
+.param k={en_again}
+Ikickp 0 xdut.tp pwl(0 0 1p 32u 50p 32u 51p 0 300p 0 301p 32u 350p 32u 351p 0
++ 600p 0 601p 32u 650p 32u 651p 0 900p 0 901p 32u 950p 32u 951p 0
++ {k} 0 {k+1p} 32u {k+50p} 32u {k+51p} 0 {k+300p} 0 {k+301p} 32u {k+350p} 32u {k+351p} 0
++ {k+600p} 0 {k+601p} 32u {k+650p} 32u {k+651p} 0 {k+900p} 0 {k+901p} 32u {k+950p} 32u {k+951p} 0)
+Ikickn xdut.tn 0 pwl(0 0 1p 32u 50p 32u 51p 0 300p 0 301p 32u 350p 32u 351p 0
++ 600p 0 601p 32u 650p 32u 651p 0 900p 0 901p 32u 950p 32u 951p 0
++ {k} 0 {k+1p} 32u {k+50p} 32u {k+51p} 0 {k+300p} 0 {k+301p} 32u {k+350p} 32u {k+351p} 0
++ {k+600p} 0 {k+601p} 32u {k+650p} 32u {k+651p} 0 {k+900p} 0 {k+901p} 32u {k+950p} 32u {k+951p} 0)
+Ikick_first 0 xdut.xprescaler.xfirst.master_p pwl(0 0 1p 1.6u 1n 1.6u 1.001n 0
++ {k} 0 {k+1p} 1.6u {k+1n} 1.6u {k+1.001n} 0)
+Ikick_second 0 xdut.xprescaler.xsecond.master_p pwl(0 0 1p 1.6u 1n 1.6u 1.001n 0
++ {k} 0 {k+1p} 1.6u {k+1n} 1.6u {k+1.001n} 0)
 
 .control
 set num_threads=1

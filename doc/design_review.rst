@@ -495,13 +495,13 @@ A figure named bench.figure under "Covered by" is printed by that bench in
 ``signoff run signoff/quietpulse.toml``, which CI runs at the five corners of
 the locked limits and at the crossing ss_cold_bcs, every bench on the
 extracted VCO core, and the trim bench also at 10 mismatch samples at tt. A
-row name (nbias_loop, enable_settle, enable_overshoot) is a row of that
-configuration. ``signoff run signoff/vco_core.toml`` checks the drawn core
+row name (nbias_loop, enable_settle, enable_overshoot, the bi-phase, mask,
+power-down and wake rows) is a row of that configuration. ``signoff run signoff/vco_core.toml`` checks the drawn core
 (DRC, LVS, extraction) and trims the extracted core with its coil, bias and
 tank loads at the five corners. The block benches output_block, vco_block and
 divider_block are in benches/blocks.toml and run outside CI, by ``make
 blocks`` at tt and by ``make crossings`` at the three crossings (recorded
-under Crossings). The model bench prints the model's parameters, its
+under Crossings), and so does the polarity bench (``make polarity-timing``). The model bench prints the model's parameters, its
 -10 dB band and sidelobe at every corner, and at tt compares the model with
 one transistor pulse (see Model of the output). Test files are pytest, run by
 ``make test`` before sign-off.

@@ -40,7 +40,7 @@ WIDTH_SWEEP_CODE = 8
 
 # pulses at the corner, a full 32 ns apart
 CORNER_EDGES = (10e-9, 42e-9)
-CORNER_STOP = 46e-9
+CORNER_STOP = 48e-9
 CARRIER_SPAN = (14e-9, 40e-9)
 
 NOISE_BAND = (1e3, 100e9)
