@@ -150,13 +150,13 @@ reasonable logic meets setup and hold.
      - Value
      - Source and run
    * - Sampling point, before DIVOUT falls
-     - {POL_POINT}
+     - 0.42 ns at tt
      - polarity bench (``make polarity-timing``), schematic
    * - Setup (POL stable before DIVOUT falls)
-     - {POL_SETUP}
+     - 0.42 ns at tt (50 ps steps)
      - same
    * - Hold (POL stable after DIVOUT falls)
-     - {POL_HOLD}
+     - -0.42 ns at tt (50 ps steps)
      - same
    * - Recommended change of POL
      - rising edge of DIVOUT, 16 ns from the sampling edge
@@ -170,9 +170,9 @@ and a negative hold means that POL may already change that long before
 DIVOUT falls.
 
 The two polarities are mirror images down to the attenuators. Between a
-POL = 0 and a POL = 1 pulse the carrier phase steps by {BP_PHASE} degrees,
-the amplitude by at most {BP_AMP} dB and the width by at most {BP_WIDTH} ns
-(trim bench final run with POL changing, {CI_RUN}).
+POL = 0 and a POL = 1 pulse the carrier phase steps by 179.98 to 180.02 degrees,
+the amplitude by at most 0.009 dB and the width by at most 0.005 ns
+(trim bench final run with POL changing, ``.ci/run`` on a fresh clone, schematic with the extracted core).
 
 Power-down
 ----------
@@ -180,20 +180,20 @@ Power-down
 EN low is the idle state. The tails are open and the divider is held, but
 IBIAS, the nbias buffer and the replica legs stay on, so every line is
 settled and the enable timing below holds. The macro then draws
-{IDLE_MA} mA.
+2.61 mA.
 
 PD high is the power-down state. The nbias buffer's amplifier and source are
 switched off, nbias and the three gate lines (vblo, vbclk, vbdrv) are
 clamped to VSS, every replica leg and tail is off and every block is held as
-with EN low, whatever EN does. The macro then draws {PD_UA} uA from VDD
-(mode bench, mean over the last 10 ns of 26 ns with PD high, {CI_RUN}).
+with EN low, whatever EN does. The macro then draws 2.3 to 15.5 uA from VDD
+(mode bench, mean over the last 10 ns of 26 ns with PD high, ``.ci/run`` on a fresh clone, schematic with the extracted core).
 IBIAS keeps flowing into its own diode and is not counted.
 
 After PD falls, a timer in the bias cell (a MIM discharged by a fraction of
 IBIAS) connects copies of the replica legs to the gate lines for about 60 ns,
 so the lines recharge in tens of nanoseconds. The wake deck, with EN low,
 finds every line and the supply current within 1% of their idle values
-{WAKE_NS} ns after PD falls ({CI_RUN}). The wake time is therefore given as
+71 to 91 ns after PD falls (``.ci/run`` on a fresh clone, schematic with the extracted core). The wake time is therefore given as
 120 ns.
 
 .. list-table::
@@ -208,7 +208,7 @@ finds every line and the supply current within 1% of their idle values
      - Hold EN low while PD falls, and raise EN at least 120 ns (the wake
        time) after PD has fallen.
    * - EN after the wake
-     - The first pulse leaves {MODE_FIRST} ns after EN, with the width and
+     - The first pulse leaves 32.3 to 36.1 ns after EN, with the width and
        amplitude of a pulse before the power-down (mode bench).
 
 PD falling with EN high starts the tails before the lines have recharged. It
@@ -218,7 +218,7 @@ The mode bench runs this sequence at every corner: EN rises at t = 0, a pulse
 leaves, PD rises 58 ns after EN while SQ is low, EN falls 10 ns later, PD
 falls after 26 ns and EN rises again 120 ns after that. The first pulse after
 that EN rise differs from the pulse before the power-down by at most
-{MODE_WIDTH} ns in width and {MODE_AMP} dB in amplitude ({CI_RUN}).
+0.002 ns in width and 0.03 dB in amplitude (``.ci/run`` on a fresh clone, schematic with the extracted core).
 
 Trim procedure
 --------------
@@ -275,11 +275,11 @@ simulations at each corner; they have no mismatch run.
      - Source and run
    * - Carrier after trim
      - 3.992
-     - 4.012
-     - 4.024
+     - 4.011
+     - 4.023
      - GHz
-     - trim bench, schematic and extracted core, make signoff; 4.011 to
-       4.014 over mismatch (make montecarlo)
+     - trim bench, schematic and extracted core, .ci/run; 4.011 to 4.014
+       over mismatch (make montecarlo, before the shaped pulse)
    * - Carrier of the core alone after trim
      - 3.990
      - 3.990
@@ -288,26 +288,24 @@ simulations at each corner; they have no mismatch run.
      - core bench on the extracted core with schematic loads, signoff run
        signoff/vco_core.toml (five corners)
    * - Pulse width at half envelope after trim
-     - 0.971
-     - 1.057
-     - 1.071
+     - 0.981
+     - 0.981
+     - 1.100
      - ns
-     - trim bench, make signoff (1.021 to 1.071 over the corners); make
-       montecarlo (0.971 to 1.071, sigma 0.031)
+     - trim bench, .ci/run; no mismatch record of the shaped pulse yet
    * - Output, differential peak-to-peak into 100 ohm
      - 261
-     - 388
-     - 418
+     - 383
+     - 410
      - mV
-     - trim bench, make signoff (worst at ss_cold_bcs); 372 to 397 over
-       mismatch
+     - trim bench, .ci/run (worst at ss_cold_bcs)
    * - Carrier leakage between pulses, below pulse peak
-     - 52.0
-     - 77.6
+     - 59.4
+     - 100.0
      -
      - dB
-     - trim bench; 75.9 or more over the corners (make signoff), 52.0 or
-       more and 66.2 mean over mismatch (make montecarlo)
+     - trim bench, .ci/run; 99.9 or more over the corners, 59.4 or more
+       over the 10 mismatch samples
    * - Divide ratio, carrier to pulse rate
      - 128.00
      - 128.00
@@ -315,23 +313,23 @@ simulations at each corner; they have no mismatch run.
      -
      - chain bench, make signoff
    * - Oscillator at 90% of final amplitude after EN
-     - 2.31
-     - 2.83
-     - 3.37
+     - 1.57
+     - 1.90
+     - 2.43
      - ns
-     - vco bench, make signoff
+     - vco bench, .ci/run
    * - Supply current within 5% of final after EN
-     - 6.0
-     - 6.3
-     - 7.3
+     - 5.69
+     - 5.83
+     - 6.94
      - ns
-     - vco bench, make signoff
+     - vco bench, .ci/run
    * - Tank amplitude overshoot after EN
-     - 0.99
-     - 0.99
-     - 1.29
+     - 1.00
+     - 1.00
+     - 1.22
      - %
-     - vco bench, make signoff
+     - vco bench, .ci/run
    * - First pulse after EN
      - 31.7
      - 33.3
@@ -347,17 +345,17 @@ simulations at each corner; they have no mismatch run.
      - chain bench at codes FT 8, WT 4, make signoff; the specification
        bounds it at tt only (34 mW)
    * - nbias buffer phase margin
-     - 73.9
-     - 77.2
-     - 79.8
+     - 74.1
+     - 77.3
+     - 79.9
      - degrees
-     - bias_loop bench, make signoff
+     - bias_loop bench, .ci/run
    * - Output -10 dB bandwidth
-     - 1.349
-     - 1.561
-     - 1.561
+     - 1.341
+     - 1.418
+     - 1.443
      - GHz
-     - model, make signoff (worst at ff_cold)
+     - model, .ci/run (worst at ff_hot)
    * - -10 dB band, lower and upper edge
      - 3.232
      -
@@ -372,24 +370,65 @@ simulations at each corner; they have no mismatch run.
      - GHz
      - model, make signoff
    * - First sidelobe below the main lobe
-     - 14.1
-     - 14.4
-     - 14.8
+     - 18.3
+     - 19.7
+     - 20.7
      - dB
-     - model, make signoff; one transistor pulse of the whole macro gives
-       12.3 dB at tt
-   * - Peak power density, 1 MHz resolution
-     - -40.0
-     - -37.5
-     - -35.8
+     - model, ``.ci/run`` on a fresh clone, schematic with the extracted core; stretch row 20 dB
+   * - Peak power density, POL held
+     - -40.7
+     - -37.2
+     - -36.0
      - dBm/MHz
-     - model, make signoff
-   * - Noise-like power density of the same power
-     - -54.9
-     - -52.5
+     - model, ``.ci/run`` on a fresh clone, schematic with the extracted core
+   * - Peak power density, PRBS9 on POL
+     - -55.4
+     - -52.0
      - -50.8
      - dBm/MHz
-     - model, make signoff
+     - model with each corner's recorded pulse, ``.ci/run`` on a fresh clone, schematic with the extracted core
+   * - Margin under the indoor UWB mask, PRBS9 on POL
+     - 7.9
+     - 10.7
+     - 14.1
+     - dB
+     - model, ``.ci/run`` on a fresh clone, schematic with the extracted core; 10.9 dB for the transistor pulse at tt
+   * - Carrier phase, POL = 1 against POL = 0
+     - 179.98
+     - 180.00
+     - 180.02
+     - degrees
+     - trim bench final run, ``.ci/run`` on a fresh clone, schematic with the extracted core
+   * - Amplitude step between polarities
+     -
+     - 0.003
+     - 0.009
+     - dB
+     - same
+   * - Width step between polarities
+     -
+     - 0.002
+     - 0.005
+     - ns
+     - same
+   * - Supply current, EN low (idle)
+     -
+     - 2.61
+     -
+     - mA
+     - wake deck, after the wake at tt, ``.ci/run`` on a fresh clone, schematic with the extracted core
+   * - Supply current, PD high
+     - 2.3
+     - 6.6
+     - 15.5
+     - uA
+     - mode bench, ``.ci/run`` on a fresh clone, schematic with the extracted core; IBIAS not counted
+   * - Wake time after PD falls (EN low)
+     - 70.6
+     - 78.8
+     - 90.5
+     - ns
+     - wake deck, ``.ci/run`` on a fresh clone, schematic with the extracted core; the datasheet value is 120 ns
    * - Mean output power
      - -25.5
      - -22.5
@@ -411,13 +450,15 @@ simulations at each corner; they have no mismatch run.
      - model bench at tt, make signoff (model 1.561 GHz, transistor pulse
        1.520 GHz)
 
-The model bench trims its own part from its block decks. Because their SQ is
-not locked to the carrier, its width readings can differ from the trim
-bench's by a few tens of picoseconds, and at tt it picks width code 3
-(0.934 ns at the corner) where the trim bench picks 4 (1.057 ns). With the
-trim bench's 1.057 ns and the model bench's other parameters at tt, the model
-gives 1.38 GHz (one run of the model outside the bench), 11% below the
-model bench's 1.561 GHz and still well above 1.0 GHz.
+The model bench trims its own part from its block decks, whose SQ is not
+locked to the carrier, so its width readings can differ from the trim
+bench's by a few tens of picoseconds and it may pick a width code one away.
+
+The figures in the rows above that name ``.ci/run`` come from one run of
+``.ci/run`` on a fresh clone (both configurations SIGNOFF PASS). The other
+rows of this table come from the earlier ``make signoff`` and ``make
+montecarlo`` runs named in them and were not rerun with the shaped pulse and
+the power-down.
 
 Output spectrum
 ---------------
@@ -425,7 +466,7 @@ Output spectrum
 Every pulse starts at the same carrier phase, so with POL held the output is
 a comb of lines 31.25 MHz apart under the spectrum of one pulse, and all the
 power of each 31.25 MHz slice sits in one 1 MHz bin. The peak line is then
-{COMB_PEAK} dBm/MHz (model), above the indoor UWB limit of -41.3 dBm/MHz for
+-40.7 to -36.0 dBm/MHz (model), above the indoor UWB limit of -41.3 dBm/MHz for
 a 0 dBi antenna.
 
 With a pseudo-random sequence on POL the mean pulse is zero, the lines give
@@ -436,15 +477,15 @@ ends, so its sidelobes 2 to 3 GHz from the carrier are far down. The model
 takes each corner's recorded pulse and leakage as a PRBS9 train and compares
 both halves of the real output with the whole indoor mask of 47 CFR 15.517
 (-75.3 dBm/MHz from 0.96 to 1.61 GHz, -53.3 to 1.99 GHz, -51.3 to 3.1 GHz,
--41.3 to 10.6 GHz and -51.3 above). The least margin is {MASK_MIN} dB
-({MASK_WHERE}), always at the carrier, where the main lobe meets -41.3
-dBm/MHz. The transistor pulse of the whole macro at tt, taken as a
-random-polarity train, gives {MASK_TR} dB.
+-41.3 to 10.6 GHz and -51.3 above). The least margin is 7.9 dB
+(ff_hot) to 14.1 dB over the corners, at the carrier where the main lobe meets
+-41.3 dBm/MHz at five corners and at the 1.61 GHz step at one. The transistor pulse of the whole macro at tt, taken as a
+random-polarity train, gives 10.9 dB.
 
 .. image:: plots/mask_tt.png
 
-The -10 dB bandwidth is {BW_MIN} to {BW_MAX} GHz and the first sidelobe
-{SL_MIN} to {SL_MAX} dB below the main lobe (model).
+The -10 dB bandwidth is 1.341 to 1.443 GHz and the first sidelobe
+18.3 to 20.7 dB below the main lobe (model).
 
 .. image:: plots/pulse_tt.png
 

@@ -4,9 +4,12 @@ quietpulse is a hard-macro impulse-radio UWB pulse generator on IHP SG13G2. It
 sends 1 ns pulses on a 4.0 GHz carrier every 32 ns into a 100 ohm differential
 load, for a short-range ranging and WPAN radio. An NMOS LC VCO runs
 continuously. A divide-by-128 turns the carrier into the 31.25 MHz pulse rate,
-a pulse former cuts one rectangular baseband pulse from each rising edge, and a
-double-balanced passive mixer commutates that pulse at the carrier into a
-resistively loaded differential driver. The carrier and the pulse width are set
+a pulse former cuts one baseband pulse with smooth 0.35 ns edges from each
+rising edge and sends it to one of the mixer's two baseband inputs as POL
+asks, and a double-balanced passive mixer commutates that pulse at the carrier
+into a resistively loaded differential driver. With a pseudo-random POL the
+output fits the indoor UWB emission mask. PD powers the macro down to a few
+microamperes. The carrier and the pulse width are set
 once in production by a trim program that reads DIVOUT and the pulse width.
 
 ```
@@ -31,109 +34,104 @@ once in production by a trim program that reads DIVOUT and the pulse width.
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (`signoff run
-signoff/quietpulse.toml`, then `signoff run signoff/vco_core.toml`), over the
-five corners of the specification's limits, the crossing ss_cold_bcs (ss,
-1.08 V, -40 C with bcs resistors and capacitors) and 10 fixed-seed mismatch
-samples at tt. Every block is simulated from its schematic except the VCO
-core, which is drawn and simulated from its extracted netlist (capacitance
-only) in every bench. Trim is done at 1.2 V and 27 C of each corner's
-process, and each row is then judged at its corner with the chosen codes.
+Every figure below comes from one run of `.ci/run` on a fresh clone (`make
+test`: pytest, then `signoff run signoff/quietpulse.toml` and `signoff run
+signoff/vco_core.toml`), over the five corners of the specification's limits,
+the crossing ss_cold_bcs (ss, 1.08 V, -40 C with bcs resistors and
+capacitors) and 10 fixed-seed mismatch samples at tt. Every block is
+simulated from its schematic except the VCO core, which is drawn and
+simulated from its extracted netlist (capacitance only) in every bench. Trim
+is done at 1.2 V and 27 C of each corner's process, and each row is then
+judged at its corner with the chosen codes. Both configurations end SIGNOFF
+PASS.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| Divide ratio, typical | 127.5 to 128.5 | 128.00 | tt | | schematic, extracted core |
-| Divide ratio | 127.5 to 128.5 | 128.00 | ff_cold | 128.00 | schematic, extracted core |
-| Carrier after trim | 3.88 to 4.12 GHz | 4.024 GHz | ss_cold | 3.992 to 4.024 GHz | schematic, extracted core |
-| Carrier after trim, core bench | 3.88 to 4.12 GHz | 3.990 GHz | tt | 3.990 to 4.009 GHz | extracted core with schematic loads |
-| Pulse width at half envelope after trim | 0.75 to 1.25 ns | 1.071 ns | ss_cold | 1.021 to 1.071 ns | schematic, extracted core |
-| Output, differential peak-to-peak | at least 250 mV | 261 mV | ss_cold_bcs | 261 to 418 mV | schematic, extracted core |
-| Carrier leakage between pulses | at least 30 dB | 75.9 dB | ss_hot | 75.9 to 82.2 dB | schematic, extracted core |
-| Carrier leakage, mismatch samples | at least 30 dB | 57.2 dB | tt sample 2 | 57.2 to 75.5 dB | schematic, extracted core |
-| Start-up to 90% of final amplitude | at most 20 ns | 3.37 ns | ss_hot | 2.31 to 3.37 ns | schematic, extracted core |
+| Divide ratio | 127.5 to 128.5 | 128.00 | every corner | 128.00 | schematic, extracted core |
+| Carrier after trim | 3.88 to 4.12 GHz | 4.023 GHz | ss_cold | 3.992 to 4.023 GHz | schematic, extracted core |
+| Pulse width at half envelope after trim | 0.75 to 1.25 ns | 1.100 ns | ss_hot | 0.981 to 1.100 ns | schematic, extracted core |
+| Output, differential peak-to-peak | at least 250 mV | 261 mV | ss_cold_bcs | 261 to 410 mV | schematic, extracted core |
+| Carrier leakage between pulses | at least 30 dB | 99.9 dB | ff_hot | 99.9 to 105.9 dB | schematic, extracted core |
+| Carrier leakage, mismatch samples | at least 30 dB | 59.4 dB | tt sample 4 | 59.4 to 72.7 dB | schematic, extracted core |
+| Start-up to 90% of final amplitude | at most 20 ns | 2.43 ns | ss_hot | 1.57 to 2.43 ns | schematic, extracted core |
 | Supply power | at most 34 mW | 32.0 mW | tt | | schematic, extracted core |
-| Output -10 dB bandwidth (model) | at least 1.0 GHz | 1.349 GHz | ff_cold | 1.349 to 1.561 GHz | model, parameters from block decks (schematic, extracted core) |
-| Model against one transistor pulse | at most 10% | 2.7% | tt | | model against the whole macro (schematic, extracted core) |
-| Leakage, stretch | at least 40 dB | 75.9 dB | ss_hot | | schematic, extracted core |
-| First sidelobe, stretch (model) | at least 20 dB | 14.1 dB, missed | ss_cold_bcs | 14.1 to 14.8 dB | model, parameters from block decks |
+| Output -10 dB bandwidth (model) | at least 1.0 GHz | 1.341 GHz | ff_hot | 1.341 to 1.443 GHz | model, parameters from block decks |
+| Model against one transistor pulse | at most 10% | 0.8% | tt | | model against the whole macro |
+| Leakage, stretch | at least 40 dB | 99.9 dB | ff_hot | | schematic, extracted core |
+| First sidelobe, stretch (model) | at least 20 dB | 18.3 dB, missed | ff_hot | 18.3 to 20.7 dB | model |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| nbias buffer phase margin (bias_loop) | at least 60 degrees | 73.9 degrees | ff_cold | 73.9 to 79.8 degrees |
-| Supply current within 5% of final after EN (vco) | at most 10 ns | 7.27 ns | ff_hot | 6.01 to 7.27 ns |
-| Tank amplitude overshoot after EN (vco) | at most 10% | 1.29% | ff_cold | 0.99 to 1.29% |
+| nbias buffer phase margin (bias_loop) | at least 60 degrees | 74.1 degrees | ff_cold | 74.1 to 79.9 degrees |
+| Supply current within 5% of final after EN (vco) | at most 10 ns | 6.94 ns | ff_hot | 5.69 to 6.94 ns |
+| Tank amplitude overshoot after EN (vco) | at most 10% | 1.22% | ff_cold | 1.00 to 1.22% |
+| Carrier phase, POL = 1 against POL = 0 (trim) | 170 to 190 degrees | | | 179.98 to 180.02 degrees |
+| Amplitude step between polarities (trim) | at most 0.5 dB | 0.009 dB | ss_cold_bcs | 0.002 to 0.009 dB |
+| Width step between polarities (trim) | at most 0.05 ns | 0.0045 ns | ss_cold | 0.0007 to 0.0045 ns |
+| Leakage for the emission mask (trim, corners and mismatch) | at least 36 dB | 59.4 dB | tt sample 4 | |
+| Supply current with PD high (mode) | at most 20 uA | 15.5 uA | ss_hot | 2.3 to 15.5 uA |
+| Wake after PD falls with EN low (wake) | at most 120 ns | 90.5 ns | ss_hot | 70.6 to 90.5 ns |
+| First pulse after the wake against the pulse before PD, width (mode) | at most 0.05 ns | 0.0014 ns | ss_cold_bcs | |
+| Same, amplitude (mode) | at most 0.5 dB | 0.026 dB | ff_cold | |
+| Margin under the indoor mask, PRBS on POL (model) | at least 0 dB | 7.9 dB | ff_hot | 7.9 to 14.1 dB |
+| Same, transistor pulse as a random-polarity train (tt) | at least 0 dB | 10.9 dB | tt | |
 
-The first pulse leaves 32.0 to 36.3 ns after EN, once the oscillator and the
-bias have settled, and has the same width, amplitude and carrier as the later
-ones (trim bench, final run, first_* figures). The drawn core is 11592 um^2
-(vco_core.area_um2) with 572 fF of wiring capacitance over all its nets
-(vco_core.wiring_fF), 34 fF from each tank side to VSS. Its picture,
-doc/vco_core_layout.png, is written by layout/vco_core.py.
+The bi-phase rows come from the trim bench's final run, whose POL is high
+only around the second pulse's sampling edge, and the width, output and
+leakage rows above are judged on that POL = 1 pulse. The mode bench sends a
+pulse, raises PD while SQ is low, lets PD fall with EN low and raises EN 120
+ns later, at every corner. The first pulse leaves 32.3 to 36.1 ns after that
+EN rise. The drawn core is 11592 um^2 with 572 fF of wiring capacitance, and
+its picture, doc/vco_core_layout.png, is written by layout/vco_core.py.
 
-The model's rows come from the model bench (see Model of the output). At tt
-the model's -10 dB bandwidth is 1.561 GHz and that of one pulse of the whole
-macro at the same codes 1.520 GHz. The trailing-edge
-jitter, an estimate from .noise of the delay chain with the bias cell, is
-1.11 to 1.31 ps rms.
+The planted faults are all caught: the div32 clock slip by the divide ratio
+at tt, the quad gate slip by the model's bandwidth at tt (bandwidth_typical),
+the polarity flip-flop clocked on the rising edge of SQ by the phase between
+polarities at tt (0.006 degrees in one trim run at tt on a patched copy), and
+the crossed bank plates by LVS.
+signoff/pending is empty.
 
-`signoff run signoff/vco_core.toml` ends SIGNOFF PASS: DRC and LVS clean, the
-carrier row met at the five corners, and the planted layout fault caught.
-`signoff run signoff/quietpulse.toml` ends SIGNOFF PASS: every row met, the
-stretch sidelobe row printed as missed, and both planted circuit faults
-caught (the div32 clock slip by the divide ratio, the quad gate slip by the
-model's bandwidth, which falls to 0.035 GHz at tt). signoff/pending lists
-what the specification still asks for: the bi-phase input.
-
-The trim bench's figures over 30 mismatch samples (`make montecarlo`) are
-recorded under Mismatch record, and the macro is described for its users in
-the quietpulse datasheet.
-
-The crossings of the specification's ranges are recorded in
-doc/crossings.rst.
+POL's setup and hold, measured outside CI by `make polarity-timing` at tt
+only, are in the datasheet. The crossings of the specification's ranges are
+recorded in doc/crossings.rst.
 
 ## Known weak spots
 
-- The first sidelobe (model) is 14.1 to 14.8 dB below the main lobe, 5.2 to
-  5.9 dB short of the stretch row's 20 dB. The pulse has fast edges (the
-  mixer commutes a baseband edge of a few tens of picoseconds), so it is
-  nearly rectangular, and a rectangle's sidelobe is 13.3 dB down. The model
-  reaches 20 dB only with edges of about 0.35 to 0.4 ns, which would cost
-  about 5% of the -10 dB bandwidth (the model with a 1.0 ns width, run
-  outside the bench) and needs a shaped baseband drive. The pulse was not
-  changed for this stretch row.
-- The comb's peak power density is -35.8 to -40.0 dBm/MHz (model), 1.3 to
-  5.5 dB above the indoor UWB emission limit of -41.3 dBm/MHz for a 0 dBi
-  antenna. The bi-phase input will remove the lines (datasheet, Output
-  spectrum).
-- The block decks of the model bench drive SQ from a free source, so a
-  pulse's measured width moves by up to about 0.04 ns with the carrier phase
-  at its edges. The model bench can pick a width code one away from the trim
-  bench's (3 against 4 at tt) and a carrier code one away at ss (5 against 4).
+- A whole CI run takes 44 min 57 s on the 8-core design machine, with about
+  290 minutes of CPU time, above the 30 minutes and the 150 CPU minutes
+  that CI aims at (Simulation time). Most of it is the trim bench, which runs
+  at six corners and ten mismatch samples, and the mode bench, which carries
+  a 120 ns wake at the tank's 4 ps step at every corner.
+- The first sidelobe (model) is 18.3 to 20.7 dB below the main lobe,
+  so the 20 dB stretch row is missed at some corners even with shaped edges.
+- The mask margin at the carrier is set by the main lobe against the
+  -41.3 dBm/MHz limit. It rests on a pseudo-random POL. With POL held the
+  comb's lines are -40.7 to -36.0 dBm/MHz, over that limit.
+- PD current is highest at ss_hot (15.5 uA against 20 uA). Right after
+  PD the mixer's gates still discharge into their coupling capacitors on the
+  tank, with a time constant of about 7 ns, so an average taken earlier than
+  15 ns after PD would read more.
+- PD falling with EN high starts the tails before the gate lines have
+  recharged. The datasheet forbids it, and it is not simulated.
+- POL's setup and hold were measured at tt only (polarity bench), not at the
+  extreme corners.
+- The mode, wake and polarity benches have not run at the crossings
+  ff_lowv_hot_bcs and ff_lowv_hot_wcs (ss_cold_bcs is a sign-off corner).
+- The output's worst corner is the crossing ss_cold_bcs at 261 mV, 5%
+  above its row, where the bcs rsil loads are 30% low and the driver gates
+  see only about 0.18 V peak.
+- The gates' slew-limit bias leg adds about 50 uA with EN low.
 - The leading edge's jitter is not estimated and is set to zero in the
   model.
-- A whole CI run takes 32 min 46 s on the 8-core design machine (about
-  220 minutes of CPU time), above the 30 minutes that CI aims at. The model
-  bench and its planted fault added about 70 minutes of CPU time. On a
-  2-core machine the run would take about 110 minutes, close to CI's 120.
-- The output's worst corner is the crossing ss_cold_bcs at 261 mV, 4% above
-  its row. There the bcs rsil loads are 30% low and the driver gates see only
-  about 0.18 V peak, so the pair does not switch fully.
-- Supply power at tt is 32.0 mW against 34 mW, after the driver tail went to
-  10 mA for that crossing and the nbias buffer added 2.1 mA.
-- When EN rises, nbias still jumps 22 to 59 mV above the reference for about
-  a nanosecond before the buffer's shunt takes the kick away (vco bench). The
-  supply current is within 5% 6 to 7.3 ns after EN.
 - The first CML divider's clock pairs keep about 0.10 V at ss_hot, and the
   second divider gets only about 1.2 times its smallest working clock swing
   at ss_cold_bcs (divider_block).
-- The width trim picks codes 2 to 6. At ff, code 7 reaches 1.09 ns at 1.2 V
-  and 27 C, only 0.04 ns above the 1.05 ns that the plan asks for.
 - The VCO tank carries two 290 ohm rsil that limit its swing to about 0.5 V a
   side at tt, so part of the 10 mA tail is spent in them.
-- DIVOUT is high while EN is low, because the divider is held at the count
-  just after its output rises.
+- DIVOUT is high while EN is low or PD is high, because the divider is held
+  at the count just after its output rises.
 - The bank's switch block is not mirrored exactly. bank3p has 32 fF and
   bank3n 36 fF to VSS in the extraction.
 
