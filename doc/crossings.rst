@@ -126,3 +126,28 @@ Bandwidth and sidelobe are the model's, the peak PSD is in dBm/MHz at 1 MHz
 resolution, and the jitter is the trailing edge's rms jitter, an estimate
 from .noise. The bandwidth row holds at the three crossings, and the stretch
 sidelobe row is missed there as at the locked corners.
+
+Power-down, wake and POL timing
+-------------------------------
+
+The mode and wake benches ran once at the two ff_lowv_hot crossings (``signoff
+sim benches/blocks.toml mode|wake --corner ...``, schematic with the extracted
+core) after the pulse former, the bias cell's power-down and the new kicks
+were in place. ss_cold_bcs is a sign-off corner, so its figures are those of
+the CI run.
+
+================  ===========  ========  ===========  ==========  ===========
+Corner            PD current   Wake      First pulse  Width step  Output
+================  ===========  ========  ===========  ==========  ===========
+ff_lowv_hot_bcs   8.2 uA       62.1 ns   32.8 ns      0.001 ns    315 mVpp
+ff_lowv_hot_wcs   13.9 uA      75.5 ns   34.7 ns      0.0004 ns   327 mVpp
+================  ===========  ========  ===========  ==========  ===========
+
+Every power-down and wake row holds there. The trim, block and model records
+above were made before the shaped pulse and the power-down and were not
+rerun at the crossings.
+
+The polarity bench (``make polarity-timing``) gave figures at tt only. At
+ss_cold and ff_hot it stopped without figures, because its sweep of POL
+edges (plus or minus 0.8 ns about the expected edge) did not reach past the
+sampling point there (see the failure note on the POL timing sweep).
