@@ -115,10 +115,12 @@ recorded in doc/crossings.rst.
   15 ns after PD would read more.
 - PD falling with EN high starts the tails before the gate lines have
   recharged. The datasheet forbids it, and it is not simulated.
-- POL's setup and hold were measured at tt only (polarity bench), not at the
-  extreme corners.
-- The mode, wake and polarity benches have not run at the crossings
-  ff_lowv_hot_bcs and ff_lowv_hot_wcs (ss_cold_bcs is a sign-off corner).
+- POL's setup and hold were measured at tt only. The polarity bench stopped
+  without figures at ss_cold and ff_hot, because its sweep is not centred on
+  the simulated DIVOUT edge (failure note on the POL timing sweep).
+- The trim, block and model benches have not been rerun at the ff_lowv_hot
+  crossings since the shaped pulse and the power-down. The mode and wake
+  benches have, and hold (doc/crossings.rst).
 - The output's worst corner is the crossing ss_cold_bcs at 261 mV, 5%
   above its row, where the bcs rsil loads are 30% low and the driver gates
   see only about 0.18 V peak.
