@@ -32,7 +32,7 @@ Rwt1 wt1_source wt1 1k
 Rwt0 wt0_source wt0 1k
 * POL's edges take 200 ps and a held POL is a plain level. Its breakpoints
 * once stopped the reading and final runs at 58 ns with "timestep too small",
-* and POL is sampled 16 ns away from its edges.
+* and the sampling edge near 50 ns is 8 ns or more from either POL edge.
 .if (polarity == 1)
 VPOL pol_source 0 pwl(0 0 40n 0 40.2n {vdd} 58n {vdd} 58.2n 0)
 .else
