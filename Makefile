@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := bias_loop vco_block divider_block output_block wake mode trim model
+BLOCK_BENCHES := bias_loop vco_block divider_block output_block wake mode mode_en_high trim model
 CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
 
-.PHONY: all requirements layout chain blocks crossings montecarlo polarity-timing pytest signoff test datasheet clean
+.PHONY: all requirements layout chain blocks crossings mode-orders montecarlo polarity-timing pytest signoff test datasheet clean
 
 all: chain
 
@@ -38,6 +38,18 @@ crossings: requirements layout
 			echo "exit $$?"; \
 			grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 		done; \
+	done
+
+# PD rising and falling while EN stays high, at the sign-off corners, outside
+# CI; the order with EN rising inside the wake is the sign-off's mode bench
+ORDER_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_bcs
+mode-orders: requirements layout
+	mkdir -p build/orders
+	@for corner in $(ORDER_CORNERS); do \
+		echo "== signoff sim benches/blocks.toml mode_en_high --corner $$corner"; \
+		signoff sim benches/blocks.toml mode_en_high --corner $$corner --samples 0 \
+			> build/orders/$$corner.log 2>&1 || { tail -5 build/orders/$$corner.log; exit 1; }; \
+		grep "^mode_en_high $$corner:" build/orders/$$corner.log || tail -3 build/orders/$$corner.log; \
 	done
 
 # the trim bench over 30 fixed-seed mismatch samples at tt, outside CI;

@@ -5,10 +5,15 @@ quietpulse whole chain at FT = 8, WT = 4
 .include cells/quietpulse.spice
 .options method=trap
 
+* DIVOUT's second fall ends the run. 40 ns after EN DIVOUT is high between
+* its two falls at every corner.
+.csparam divout_low={0.1*vdd}
+
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(divout) v(outp) v(outn) v(vdd) i(vsense)
-tran 1p 76n 0 4p
+stop when time gt 40n when v(divout) lt $&divout_low
+tran 1p 56n 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 let out = v(outp) - v(outn)
 let supply = v(vdd)

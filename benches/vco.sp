@@ -8,7 +8,7 @@ quietpulse VCO start-up from enable
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) i(l.xdut.xcoil.l1) i(l.xdut.xcoil.l2) i(vsense) v(outp) v(outn) v(xdut.nbias) v(ibias)
-tran 1p 50n 0 4p
+tran 1p 30n 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 let itail = i(l.xdut.xcoil.l2) - i(l.xdut.xcoil.l1)
 let isupply = i(vsense)

@@ -16,7 +16,7 @@ Rpd pd_source pd 1k
 .control
 set num_threads=1
 save v(xdut.nbias) v(xdut.vblo) v(xdut.vbclk) v(xdut.vbdrv) v(xdut.xformer.starve) i(vsense)
-tran 0.1n 1220n 0 0.5n
+tran 0.1n 520n 0 0.5n
 
 * current before the wake
 meas tran pd_current avg i(vsense) from=10n to=20n
@@ -29,13 +29,13 @@ echo "pd_current_ua = $&pd_current_ua"
 * than a quarter of its band), ends below 0.1 V, or was not held away from its
 * final value by PD. The measures are cleared after each line, so a failed
 * one stops the deck rather than lending the last line's value.
-let run_ns = 1200
+let run_ns = 500
 let wake_ns = 0
 let unsettled = 0
 foreach line nbias vblo vbclk vbdrv xformer.starve
-  meas tran final avg v(xdut.$line) from=1120n to=1220n
-  meas tran early avg v(xdut.$line) from=1120n to=1170n
-  meas tran late avg v(xdut.$line) from=1170n to=1220n
+  meas tran final avg v(xdut.$line) from=420n to=520n
+  meas tran early avg v(xdut.$line) from=420n to=470n
+  meas tran late avg v(xdut.$line) from=470n to=520n
   meas tran start find v(xdut.$line) at=20n
   let band = 0.01*abs(final)
   if band lt 2m
@@ -60,7 +60,7 @@ foreach line nbias vblo vbclk vbdrv xformer.starve
 end
 
 * supply current back at its idle value, with every wake copy off
-meas tran final avg i(vsense) from=1120n to=1220n
+meas tran final avg i(vsense) from=420n to=520n
 let band = 0.01*final
 let outside = (abs(i(vsense) - final) gt band)*(time gt 20.05n)
 let supply_ns = vecmax(outside*time)*1e9 - 20

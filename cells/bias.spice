@@ -85,16 +85,38 @@ XTCN copy_off boost vss vss sg13_lv_nmos w=0.5u l=0.13u
 XTFP copy_on copy_off vdd vdd sg13_lv_pmos w=1u l=0.13u
 XTFN copy_on copy_off vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* enable buffer, run = EN and not PD
+* wake release
+* run waits for the timer rather than for boost, because boost only rises a
+* few gates after PD falls, and a nand fed from it would pass one pulse of run
+* while PD falls with EN high. The timer already sits at VDD with PD high.
+* ready = not (PD or (timer and ready_bar)) is a latch, so supply steps from
+* the starting tails cannot toggle it while the slow timer crosses its
+* threshold, and it is cleared only by PD.
+* timer inputs: long devices, so that the gate draws little on the slow ramp,
+* and a threshold about 70 mV under boost's at every corner, so that the tails
+* start 7 to 9 ns after the copies have let go of the lines (bias cell alone)
+XRPD ready_top pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XRPT ready timer ready_top vdd sg13_lv_pmos w=1.5u l=1u
+XRPH ready ready_bar ready_top vdd sg13_lv_pmos w=2u l=0.13u
+XRND ready pd vss vss sg13_lv_nmos w=1u l=0.13u
+XRNT ready timer ready_stack vss sg13_lv_nmos w=0.5u l=1u
+XRNH ready_stack ready_bar vss vss sg13_lv_nmos w=1u l=0.13u
+XRIP ready_bar ready vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRIN ready_bar ready vss vss sg13_lv_nmos w=0.5u l=0.13u
+* drives the enable nand's 14 um of gate in about 30 ps
+XRBP awake ready_bar vdd vdd sg13_lv_pmos w=2u l=0.13u
+XRBN awake ready_bar vss vss sg13_lv_nmos w=1u l=0.13u
+
+* enable buffer, run = EN and awake
 * The switch gate is about 0.8 pF and EN arrives through about 1 kohm, which
 * would take over 1 ns. A nand and an inverter bring the tail up in about
 * 0.3 ns. run also drives every other block's enable.
 XPDP pd_bar pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPDN pd_bar pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP1 en_bar en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XBP1D en_bar pd_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XBP1D en_bar awake vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XBN1 en_bar en en_stack vss sg13_lv_nmos w=6u l=0.13u ng=2
-XBN1D en_stack pd_bar vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XBN1D en_stack awake vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 XBP2 run en_bar vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16
 XBN2 run en_bar vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 

@@ -135,11 +135,14 @@ def strip_vias(strips, y1, y2):
 
 # floor plan
 
-P = 8.5             # bank pitch
-YB = 19.5           # bank array bottom
-YU, YL = 8.6, 4.0   # switch rows
-Y0 = YB + 48.0      # pair, lower row
-Y1 = Y0 + 5.6       # pair, upper row
+P = 8.5                     # bank pitch
+YS = 6.4                    # switch row
+SWITCH_FINGER = 16.0
+YB = YS + SWITCH_FINGER + 9.5   # bank array bottom, above the buses
+PAIR_FINGER = 12.5
+Y0 = YB + 48.0              # pair, lower row
+Y1 = Y0 + PAIR_FINGER + 0.6     # pair, upper row
+PAIR_TOP = Y1 + PAIR_FINGER
 
 
 def column_x(c):
@@ -150,6 +153,14 @@ def row_y(r):
     return YB + P * r
 
 
+# varactors, 2 fingers of 5 um a side
+VARACTOR_X = 15.0
+VARACTOR_WIDTH = 0.3 + 0.88 * 2
+VARACTOR_FINGER = 5.0
+VARACTOR_Y = Y1 + 2.0
+VARACTOR_REACH = VARACTOR_X + VARACTOR_WIDTH / 2 + 0.2
+
+
 # trim bank array
 # Each side is a 3 x 5 core of units in common-centroid order, bit 0 at its centre,
 # inside a ring of dummies whose plates are shorted to vss.
@@ -158,8 +169,7 @@ BITS = [[3, 3, 2, 3, 3],
         [2, 1, 0, 1, 2],
         [3, 3, 2, 3, 3]]
 TRACK_OFFSET = (2.5, 6.0)
-BUS_Y = {("p", 0): 11.5, ("n", 0): 12.5, ("p", 1): 13.5, ("n", 1): 14.5,
-         ("p", 2): 15.5, ("n", 2): 16.5, ("p", 3): 17.5, ("n", 3): 18.5}
+BUS_Y = {(side, bit): YB - 8.0 + 2 * bit + (side == "n") for bit in range(4) for side in "pn"}
 landings = {key: [] for key in BUS_Y}
 unit = pcell("cmim", w="7u", l="7u")
 dummy_extension = 1.6
@@ -216,38 +226,38 @@ both("TopMetal1", column_x(1) + 1.1, row_y(1) + 1.1, column_x(5) + 7.4, row_y(3)
 
 # tank trunks on TopMetal2, from the bank to the coil side
 TRUNK = (-10.0, -4.0)
-YTOP = Y1 + 35.0
+YTOP = PAIR_TOP + 30.0
 both("TopMetal2", TRUNK[0], row_y(1) + 2.0, TRUNK[1], YTOP)
 for sign in (-1, 1):
     cuts("TopVia2", sign * 9.4, row_y(1) + 2.6, sign * 4.6, row_y(3) + 6.4, 2.0)
 
 # bank switches
-# Each unit has its own nmos of 8 fingers of 2 um, and LVS merges the units of a bit.
-# Bit 3 fills the upper row under cells 2..9; the lower row sits under the cell
-# boundaries so its stubs pass between the upper devices.
+# Every unit has one switch finger of 16 um, and LVS merges the units of a bit.
+# The 15 units stand in one row at half the bank pitch, bit 3 on the odd places
+# and bits 0, 1 and 2 in common-centroid order on the even ones. The left strip
+# of each finger is its p side and the right strip its n side, so the two buses
+# see the same wiring.
 
-SWITCH_WIDTH = 0.3 + PITCH * 8
-upper = [(column_x(c) + P / 2, 3) for c in range(2, 10)]
-lower = [(column_x(b), bit) for b, bit in zip(range(3, 10), (2, 2, 1, 0, 1, 2, 2))]
-FT_Y = {0: 1.2, 1: 2.0, 2: 2.8, 3: YU - 1.2}
-VTUNE_Y = YU - 2.0
+SWITCH_WIDTH = 0.3 + PITCH
+SWITCH_BITS = {0: 0, 2: 1, 4: 2, 6: 2}
+switches = [(P / 2 * k, 3 if k % 2 else SWITCH_BITS[abs(k)]) for k in range(-7, 8)]
+FT_Y = {0: 1.2, 1: 2.2, 2: 3.2, 3: 4.2}
+VTUNE_Y = YS - 1.2
 ft_reach = {bit: 0.0 for bit in range(4)}
 
-for row_base, devices in ((YU, upper), (YL, lower)):
-    for centre, bit in devices:
-        strips, gate_y = nmos(centre - SWITCH_WIDTH / 2, row_base, 2.0, 8)
-        source, drain = strips[0::2], strips[1::2]
-        box("Metal2", strips[0] - 0.15, row_base + 0.15, strips[-1] + 0.15, row_base + 0.75)
-        box("Metal2", strips[0] - 0.15, row_base + 1.25, strips[-1] + 0.15, row_base + 1.85)
-        strip_vias(source, row_base + 0.15, row_base + 0.75)
-        strip_vias(drain, row_base + 1.25, row_base + 1.85)
-        for x, y, side in ((centre - 1.0, row_base + 1.55, "p"), (centre + 1.0, row_base + 0.45, "n")):
-            jog("Metal2", "Metal4", x, y)
-            box("Metal4", x - 0.2, y - 0.2, x + 0.2, BUS_Y[side, bit] + 0.25)
-            landings[side, bit].append(x)
-        box("Metal1", centre - 0.13, FT_Y[bit] - 0.145, centre + 0.13, gate_y)
-        jog("Metal1", "Metal2", centre, FT_Y[bit])
-        ft_reach[bit] = max(ft_reach[bit], centre + 0.3)
+for centre, bit in switches:
+    strips, gate_y = nmos(centre - SWITCH_WIDTH / 2, YS, SWITCH_FINGER, 1)
+    strip_vias(strips, YS + SWITCH_FINGER / 2, YS + SWITCH_FINGER - 0.2)
+    head = YS + SWITCH_FINGER - 0.5
+    for strip, side, sign in ((strips[0], "p", -1), (strips[1], "n", 1)):
+        x = centre + sign * 1.0
+        box("Metal2", strip - sign * 0.1, head - 0.3, x + sign * 0.2, head + 0.3)
+        jog("Metal2", "Metal4", x, head)
+        box("Metal4", x - 0.2, head - 0.2, x + 0.2, BUS_Y[side, bit] + 0.25)
+        landings[side, bit].append(x)
+    box("Metal1", centre - 0.13, FT_Y[bit] - 0.145, centre + 0.13, gate_y)
+    jog("Metal1", "Metal2", centre, FT_Y[bit])
+    ft_reach[bit] = max(ft_reach[bit], centre + 0.3)
 
 # plate keepers, gates on vtune
 keepers = [(-49.5, "p", 0), (-47.0, "p", 1), (-44.5, "p", 2), (-38.25, "p", 3)]
@@ -256,23 +266,23 @@ for stub, side, bit in keepers:
     mirror = side == "n"
     drain = stub
     xk = drain - 1.53 if not mirror else drain - 0.15
-    place(pcell("nmos", w="0.3u", l="1u", ng=1), xk, YU)
+    place(pcell("nmos", w="0.3u", l="1u", ng=1), xk, YS)
     source = xk + 0.15 if not mirror else xk + 1.53
     gate = xk + 0.84
-    box("GatPoly", gate - 0.15, YU - 0.6, gate + 0.15, YU - 0.18)
-    stack("GatPoly", "Metal1", gate, YU - 0.45, columns=1, rows=1)
-    box("Metal1", gate - 0.13, VTUNE_Y - 0.145, gate + 0.13, YU - 0.37)
+    box("GatPoly", gate - 0.15, YS - 0.6, gate + 0.15, YS - 0.18)
+    stack("GatPoly", "Metal1", gate, YS - 0.45, columns=1, rows=1)
+    box("Metal1", gate - 0.13, VTUNE_Y - 0.145, gate + 0.13, YS - 0.37)
     jog("Metal1", "Metal2", gate, VTUNE_Y)
-    box("Metal1", drain - 0.08, YU, drain + 0.08, YU + 1.4)
-    stack("Metal1", "Metal4", drain, YU + 1.2)
-    box("Metal4", drain - 0.2, YU + 1.0, drain + 0.2, BUS_Y[side, bit] + 0.25)
+    box("Metal1", drain - 0.08, YS, drain + 0.08, YS + 1.4)
+    stack("Metal1", "Metal4", drain, YS + 1.2)
+    box("Metal4", drain - 0.2, YS + 1.0, drain + 0.2, BUS_Y[side, bit] + 0.25)
     landings[side, bit].append(drain)
-    box("Metal1", source - 0.08, YU, source + 0.08, YU + 2.3)
+    box("Metal1", source - 0.08, YS, source + 0.08, YS + 2.3)
 
 # keeper sources and the dummy ring go to vss down the outer edges
-both("Metal1", -52.4, YU + 2.0, -37.0, YU + 2.3)
-both("Metal1", -52.4, -1.2, -51.6, YU + 2.3)
-both("Metal1", -52.4, YU + 2.0, -51.6, row_y(0) - 0.3)
+both("Metal1", -52.4, YS + 2.0, -37.0, YS + 2.3)
+both("Metal1", -52.4, -1.2, -51.6, YS + 2.3)
+both("Metal1", -52.4, YS + 2.0, -51.6, row_y(0) - 0.3)
 for sign in (-1, 1):
     stack("Metal1", "Metal5", sign * 52.0, row_y(0) - 0.65)
 
@@ -293,94 +303,104 @@ place(pcell("ptap1", w="105u", l="1u"), -52.5, -1.2)
 
 # vtune rises on the axis to the varactors
 jog("Metal2", "Metal4", 0.0, VTUNE_Y)
-box("Metal4", -0.2, VTUNE_Y - 0.2, 0.2, 19.7)
-jog("Metal2", "Metal4", 0.0, 19.5)
-box("Metal2", -0.2, 19.3, 0.2, Y0 - 2.8)
-box("Metal2", -20.2, Y0 - 3.2, 20.2, Y0 - 2.8)
+box("Metal4", -0.2, VTUNE_Y - 0.2, 0.2, YB + 0.2)
+jog("Metal2", "Metal4", 0.0, YB)
+box("Metal2", -0.2, YB - 0.2, 0.2, Y0 - 2.8)
+box("Metal2", -VARACTOR_REACH, Y0 - 3.2, VARACTOR_REACH, Y0 - 2.8)
 
 # cross-quad pair
 # Upper row A1 (tp drains) left and B1 right; lower row B2 left and A2 right, so
-# each side's centroid is on the axis. Sources face each other on one tail plate.
+# each side's centroid is on the axis. Each device is 8 fingers of 12.5 um.
+# Drains take the outer halves of the rows and sources the inner halves, which
+# one tail plate joins.
 
-PAIR_WIDTH = 0.3 + PITCH * 20
+PAIR_WIDTH = 0.3 + PITCH * 8
+PAIR_CENTRE = 1.5 + PAIR_WIDTH / 2
+HALF = PAIR_FINGER / 2
 pair_x = 1.5 + PAIR_WIDTH
 for sign in (-1, 1):
     x = -pair_x if sign < 0 else 1.5
     for row_base, gate in ((Y0, "bottom"), (Y1, "top")):
-        strips, gate_y = nmos(x, row_base, 5.0, 20, gate)
+        strips, gate_y = nmos(x, row_base, PAIR_FINGER, 8, gate)
         source, drain = strips[0::2], strips[1::2]
+        lower = (row_base + 0.2, row_base + HALF - 0.25)
+        upper = (row_base + HALF + 0.25, row_base + PAIR_FINGER - 0.2)
         if gate == "bottom":
-            strip_vias(drain, row_base + 0.2, row_base + 2.2)
-            strip_vias(source, row_base + 2.8, row_base + 4.8)
-            box("Metal2", x, row_base + 0.2, x + PAIR_WIDTH, row_base + 2.2)
+            strip_vias(drain, *lower)
+            strip_vias(source, *upper)
+            box("Metal2", x, lower[0], x + PAIR_WIDTH, lower[1])
         else:
-            strip_vias(source, row_base + 0.2, row_base + 2.2)
-            strip_vias(drain, row_base + 2.8, row_base + 4.8)
-            box("Metal2", x, row_base + 2.8, x + PAIR_WIDTH, row_base + 4.8)
-box("Metal2", -pair_x, Y0 + 2.8, pair_x, Y1 + 2.2)
+            strip_vias(source, *lower)
+            strip_vias(drain, *upper)
+            box("Metal2", x, upper[0], x + PAIR_WIDTH, upper[1])
+box("Metal2", -pair_x, Y0 + HALF + 0.25, pair_x, Y1 + HALF - 0.25)
 
 # tank columns on TopMetal1 over the pair, joined to the trunks
 TANK_BOTTOM = Y0 - 2.2
-TANK_TOP = Y1 + 8.6
-both("TopMetal1", TRUNK[0], TANK_BOTTOM, TRUNK[1], TANK_TOP)
+TANK_TOP = PAIR_TOP + 3.6
+both("TopMetal1", TRUNK[0], TANK_BOTTOM, -1.8, TANK_TOP)
 
 # upper row drains straight up to their own side
 for sign in (-1, 1):
-    stack("Metal2", "TopMetal1", sign * 7.0, Y1 + 3.8, columns=8, rows=3, top_columns=3, top_rows=2)
+    stack("Metal2", "TopMetal1", sign * PAIR_CENTRE, Y1 + HALF + 3.15, columns=6, rows=6,
+          top_columns=2, top_rows=2)
 
 # lower row drains cross on Metal3: B2 (tn) to the right, A2 (tp) to the left
-for sign, y1, y2 in ((1, Y0 + 0.2, Y0 + 1.05), (-1, Y0 + 1.35, Y0 + 2.2)):
+for sign, y1, y2 in ((1, Y0 + 0.4, Y0 + 1.6), (-1, Y0 + 1.9, Y0 + 3.1)):
     box("Metal3", -pair_x + 0.1, y1, pair_x - 0.1, y2)
     home = -sign
     cuts("Via2", home * 1.8, y1 + 0.1, home * (pair_x - 0.3), y2 - 0.1, 0.45)
-    stack("Metal3", "TopMetal1", sign * 7.0, (y1 + y2) / 2, columns=8, rows=1, top_columns=3, top_rows=1)
+    stack("Metal3", "TopMetal1", sign * PAIR_CENTRE, (y1 + y2) / 2, columns=6, rows=1,
+          top_columns=3, top_rows=1)
 
 # lower row gates on their own side
 for sign in (-1, 1):
-    box("Metal1", sign * 7.0 - 0.13, Y0 - 1.6, sign * 7.0 + 0.13, Y0 - 0.22)
-    stack("Metal1", "TopMetal1", sign * 7.0, Y0 - 1.25)
+    box("Metal1", sign * PAIR_CENTRE - 0.13, Y0 - 1.6, sign * PAIR_CENTRE + 0.13, Y0 - 0.22)
+    stack("Metal1", "TopMetal1", sign * PAIR_CENTRE, Y0 - 1.25)
 
 # upper row gates cross on Metal3: A1 gate (tn) low track, B1 gate (tp) high track
-for sign, y in ((-1, Y1 + 6.6), (1, Y1 + 7.6)):
-    box("Metal1", sign * 7.0 - 0.13, Y1 + 5.22, sign * 7.0 + 0.13, y + 0.3)
-    stack("Metal1", "Metal3", sign * 7.0, y)
-    box("Metal3", -7.35, y - 0.3, 7.35, y + 0.3)
-    stack("Metal3", "TopMetal1", -sign * 7.0, y)
+for sign, y in ((-1, PAIR_TOP + 1.6), (1, PAIR_TOP + 2.6)):
+    box("Metal1", sign * PAIR_CENTRE - 0.13, PAIR_TOP + 0.22, sign * PAIR_CENTRE + 0.13, y + 0.3)
+    stack("Metal1", "Metal3", sign * PAIR_CENTRE, y)
+    box("Metal3", -PAIR_CENTRE - 0.35, y - 0.3, PAIR_CENTRE + 0.35, y + 0.3)
+    stack("Metal3", "TopMetal1", -sign * PAIR_CENTRE, y)
 
 # substrate taps beside the pair, tied down to the dummy ring
 for sign in (-1, 1):
-    tap = sign * (pair_x + 1.5)
-    place(pcell("ptap1", w="1u", l="10.6u"), tap - 0.5, Y0)
+    tap = sign * 11.5
+    place(pcell("ptap1", w="1u", l=f"{PAIR_TOP - Y0:g}u"), tap - 0.5, Y0)
     box("Metal1", tap - 0.4, Y0 - 1.85, tap + 0.4, Y0 + 0.5)
     stack("Metal1", "Metal5", tap, Y0 - 1.5)
     box("Metal5", tap - 0.5, row_y(5) + 0.25, tap + 0.5, Y0 - 1.15)
 
 # tail leaves on the axis towards the coil side
-box("Metal2", -1.0, Y1 + 2.2, 1.0, YTOP)
+box("Metal2", -1.0, Y1 + HALF - 0.5, 1.0, YTOP)
 
 # varactors, wells on their own tank side
-VARACTOR_X = -24.5
-VARACTOR_Y = Y1 + 2.0
-varactor = pcell("pmos", w="10u", l="0.5u", ng=10)
+varactor = pcell("pmos", w="10u", l="0.5u", ng=2)
 for mirror in (False, True):
     sign = 1 if mirror else -1
-    x = VARACTOR_X if not mirror else -VARACTOR_X - 9.1
+    x = -VARACTOR_X - VARACTOR_WIDTH if not mirror else VARACTOR_X
     place(varactor, x, VARACTOR_Y)
-    gates = [x + 0.59 + 0.88 * g for g in range(10)]
+    gates = [x + 0.59 + 0.88 * g for g in range(2)]
     box("GatPoly", gates[0] - 0.25, VARACTOR_Y - 0.48, gates[-1] + 0.25, VARACTOR_Y - 0.18)
     for g in gates:
         box("Cont", g - 0.08, VARACTOR_Y - 0.41, g + 0.08, VARACTOR_Y - 0.25)
     box("Metal1", gates[0] - 0.13, VARACTOR_Y - 0.44, gates[-1] + 0.13, VARACTOR_Y - 0.22)
-    strips = [x + 0.15 + 0.88 * i for i in range(11)]
-    strip_vias(strips, VARACTOR_Y, VARACTOR_Y + 1.0)
-    tap_x = x - 2.4 if not mirror else x + 9.1 + 1.4
-    place(pcell("ntap1", w="1u", l="1u"), tap_x, VARACTOR_Y)
-    stack("Metal1", "Metal2", tap_x + 0.5, VARACTOR_Y + 0.5)
-    box("NWell", min(tap_x, x) - 0.31, VARACTOR_Y - 0.31, max(tap_x + 1, x + 9.1) + 0.31, VARACTOR_Y + 1.31)
-    box("Metal2", min(tap_x, x), VARACTOR_Y + 0.15, max(tap_x + 1, x + 9.1), VARACTOR_Y + 0.85)
-    gx = x + 4.55
-    stack("Metal2", "TopMetal1", gx, VARACTOR_Y + 0.5, columns=6, rows=2)
-    box("TopMetal1", gx + sign * 1.2, VARACTOR_Y - 0.5, sign * 4.0, VARACTOR_Y + 1.5)
+    strips = [x + 0.15 + 0.88 * i for i in range(3)]
+    strip_vias(strips, VARACTOR_Y + 0.2, VARACTOR_Y + VARACTOR_FINGER - 0.2)
+    tap_x = x - 2.4 if not mirror else x + VARACTOR_WIDTH + 1.4
+    # The tap runs the well's full height: a short one leaves a notch where its
+    # buried layer meets the one that the mask flow generates under this well.
+    place(pcell("ntap1", w="1u", l=f"{VARACTOR_FINGER:g}u"), tap_x, VARACTOR_Y)
+    stack("Metal1", "Metal2", tap_x + 0.5, VARACTOR_Y + VARACTOR_FINGER / 2, columns=1, rows=10)
+    left, right = min(tap_x, x), max(tap_x + 1, x + VARACTOR_WIDTH)
+    box("NWell", left - 0.31, VARACTOR_Y - 0.31, right + 0.31, VARACTOR_Y + VARACTOR_FINGER + 0.31)
+    box("Metal2", left, VARACTOR_Y + 0.15, right, VARACTOR_Y + VARACTOR_FINGER - 0.15)
+    gx = x + VARACTOR_WIDTH / 2
+    middle = VARACTOR_Y + VARACTOR_FINGER / 2
+    stack("Metal2", "TopMetal1", gx, middle, columns=3, rows=6)
+    box("TopMetal1", gx + sign * 1.2, middle - 1.0, sign * 4.0, middle + 1.0)
 
     # vtune up the outside of the pair
     box("Metal2", gx - 0.2, Y0 - 3.2, gx + 0.2, VARACTOR_Y - 0.33 + 0.145)
@@ -388,7 +408,7 @@ for mirror in (False, True):
 
 # fixed capacitors
 # Top plates join their own side, and bottom plates cross to the other on Metal4.
-CAP_Y = Y1 + 11.0
+CAP_Y = PAIR_TOP + 6.0
 FIXED_SIDE = 15.1
 fixed = pcell("cmim", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u")
 for sign, strap_y in ((-1, CAP_Y + 3.0), (1, CAP_Y + 12.0)):

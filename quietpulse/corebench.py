@@ -13,13 +13,14 @@ import numpy as np
 
 from . import measure, trim
 from .measure import MeasureError
-from .trimbench import bench_main, simulate, trim_header
+from .trimbench import TANK_STEP, bench_main, simulate, trim_header
 from .waveform import column
 
 READING_CODES = (2, 13)
-# the carrier is read well after the tank and nbias settle, about 10 ns after EN
-STOP = 30e-9
-SETTLED = 15e-9
+# the carrier is read after the tank and nbias settle, about 7 ns after EN,
+# over 40 carrier cycles
+STOP = 22e-9
+SETTLED = 12e-9
 LOADS = ("coil", "bias", "prescaler", "mixer")
 
 
@@ -70,7 +71,7 @@ Ckickn kick_n tn 1f
 .control
 set num_threads=1
 save v(tp) v(tn)
-tran 1p {stop:.3g} 0 4p
+tran 1p {stop:.3g} 0 {TANK_STEP:.3g}
 let tank = v(tp) - v(tn)
 set wr_singlescale
 set wr_vecnames

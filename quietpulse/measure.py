@@ -206,11 +206,11 @@ def polarity_figures(time, vdiff, tank, carrier_hz, end_margin=2e-9):
     }
 
 
-def divide_ratio(time, tank, square, threshold):
-    """Carrier cycles in the last full period of the divided square wave."""
-    edges = crossings(time, square, threshold, "rise")
+def divide_ratio(time, tank, square, threshold, direction="rise"):
+    """Carrier cycles in the last full period of the divided square wave, between edges of one direction."""
+    edges = crossings(time, square, threshold, direction)
     if len(edges) < 2:
-        raise MeasureError(f"{len(edges)} rising edges of the divided output, need two")
+        raise MeasureError(f"{len(edges)} {direction} edges of the divided output, need two")
     start, stop = edges[-2], edges[-1]
     return carrier_frequency(time, tank, start, stop) * (stop - start)
 
@@ -223,10 +223,18 @@ def square_frequency(time, square, threshold):
     return 1.0 / (edges[-1] - edges[-2])
 
 
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop, with the ends interpolated between samples."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"no record from {start:.3g} s to {stop:.3g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(points, time, value), points) / (stop - start)
+
+
 def average_power(time, supply_voltage, supply_current, start, stop):
     """Mean of v*i between start and stop; current into the circuit is positive."""
-    t, power = window(time, supply_voltage * supply_current, start, stop)
-    return np.trapezoid(power, t) / (t[-1] - t[0])
+    return mean_between(time, supply_voltage * supply_current, start, stop)
 
 
 def startup_time(time, tank, enable_time, settle=10e-9, tolerance=0.01):

@@ -14,7 +14,7 @@ import numpy as np
 from . import measure, model, trim
 from .measure import MeasureError
 from .model import ModelError
-from .trimbench import READINGS, TRIM_VDD, bench_main, simulate, simulate_together, trim_header
+from .trimbench import READINGS, TANK_STEP, TRIM_VDD, bench_main, simulate, simulate_together, trim_header
 from .trimbench import deck as macro_deck
 from .waveform import column, uniform
 
@@ -163,7 +163,7 @@ Ikick_second 0 xprescaler.xsecond.master_p pwl(0 0 1p 1.6u 1n 1.6u 1.001n 0)
 .control
 set num_threads=1
 save {save}
-tran 1p {stop:.4g} 0 4p
+tran 1p {stop:.4g} 0 {TANK_STEP:.3g}
 {lets}
 set wr_singlescale
 set wr_vecnames

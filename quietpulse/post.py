@@ -103,15 +103,20 @@ def pulse_spans(time, out, guard_before=1e-9, guard_after=3e-9):
 
 
 def chain_figures(table, vdd):
+    """Divide ratio and supply power over the last whole DIVOUT period.
+
+    DIVOUT is high at EN and first falls after half a count, so the period is
+    taken between falling edges and holds one pulse.
+    """
     time = table["time"]
     tank, divout = column(table, "tank"), column(table, "divout")
-    edges = measure.crossings(time, divout, vdd / 2, "rise")
+    edges = measure.crossings(time, divout, vdd / 2, "fall")
     if len(edges) < 2:
-        raise MeasureError(f"{len(edges)} rising edges of DIVOUT, need two")
+        raise MeasureError(f"{len(edges)} falling edges of DIVOUT, need two")
     start, stop = edges[-2], edges[-1]
     power = measure.average_power(time, column(table, "supply"), column(table, "isupply"), start, stop)
     return {
-        "divide_ratio": measure.divide_ratio(time, tank, divout, vdd / 2),
+        "divide_ratio": measure.divide_ratio(time, tank, divout, vdd / 2, "fall"),
         "power_mw": power * 1e3,
         "carrier_ghz": measure.carrier_frequency(time, tank, start, stop) / 1e9,
         "divout_mhz": 1e-6 / (stop - start),
@@ -119,33 +124,52 @@ def chain_figures(table, vdd):
 
 
 def mode_figures(table, vdd):
-    """Current and output with PD high, and the first pulse after the wake against the pulse before PD."""
+    """Current and output with PD high, the tails' restart, and the first pulse after it.
+
+    The wake starts at the later of PD's fall and EN's last rise, whichever
+    order the bench drives, and run must then rise exactly once, when the wake
+    timer lets the tails start. The first pulse after that is compared with
+    the last pulse before PD.
+    """
     time = table["time"]
     tank, out, supply = column(table, "tank"), column(table, "out"), column(table, "isupply")
-    pd_rises = measure.crossings(time, column(table, "powerdown"), vdd / 2, "rise")
-    pd_falls = measure.crossings(time, column(table, "powerdown"), vdd / 2, "fall")
-    en_rises = measure.crossings(time, column(table, "enable"), vdd / 2, "rise")
+    powerdown, enable, run = column(table, "powerdown"), column(table, "enable"), column(table, "run")
+
+    # PD high once, long enough for its current
+    pd_rises = measure.crossings(time, powerdown, vdd / 2, "rise")
+    pd_falls = measure.crossings(time, powerdown, vdd / 2, "fall")
     if len(pd_rises) != 1 or len(pd_falls) != 1:
         raise MeasureError(f"{len(pd_rises)} PD rises and {len(pd_falls)} PD falls, need one each")
     pd_rise, pd_fall = pd_rises[0], pd_falls[0]
-    en_rises = en_rises[en_rises > pd_fall]
-    if len(en_rises) != 1:
-        raise MeasureError(f"{len(en_rises)} EN rises after PD fell, need one")
-    en_again = en_rises[0]
     if pd_fall - pd_rise < POWERDOWN_SPAN + 10e-9:
         raise MeasureError(f"PD high for {(pd_fall - pd_rise) * 1e9:.3g} ns only")
 
-    held, current = measure.window(time, supply, pd_fall - POWERDOWN_SPAN - 0.5e-9, pd_fall - 0.5e-9)
-    pd_current = np.trapezoid(current, held) / (held[-1] - held[0])
+    # wake start and the tails' release
+    en_rises = measure.crossings(time, enable, vdd / 2, "rise")
+    if not len(en_rises):
+        raise MeasureError("EN never rises")
+    wake_start = max(pd_fall, en_rises[-1])
+    run_rises = measure.crossings(time, run, vdd / 2, "rise")
+    releases = run_rises[run_rises > pd_rise]
+    if len(releases) != 1:
+        raise MeasureError(f"run rises {len(releases)} times after PD rose, need once")
+    release = releases[0]
+    if release < wake_start:
+        raise MeasureError(f"run rose {(wake_start - release) * 1e9:.3g} ns before the wake started")
+
+    # The power-down runs at a 0.5 ns step, so the window's ends are interpolated.
+    held_from, held_to = pd_fall - POWERDOWN_SPAN - 0.5e-9, pd_fall - 0.5e-9
+    _, current = measure.window(time, supply, held_from, held_to)
+    pd_current = measure.mean_between(time, supply, held_from, held_to)
     _, quiet = measure.window(time, out, pd_rise + 3e-9, pd_fall)
 
     carrier = measure.carrier_frequency(time, tank, 20e-9, pd_rise)
     grid, env = measure.envelope(time, out, carrier)
     regions = measure.pulse_regions(grid, env, fraction=0.25, stop=grid[-1] - 2e-9)
     before = [region for region in regions if region[1] < pd_rise]
-    after = [region for region in regions if region[0] > en_again]
+    after = [region for region in regions if region[0] > release]
     if not before or not after:
-        raise MeasureError(f"{len(before)} pulses before PD and {len(after)} after the wake, need one each")
+        raise MeasureError(f"{len(before)} pulses before PD and {len(after)} after run rose, need one each")
 
     def pulse(region):
         start, stop = region
@@ -160,8 +184,9 @@ def mode_figures(table, vdd):
         "pd_current_peak_ua": current.max() * 1e6,
         "pd_output_mvpp": (quiet.max() - quiet.min()) * 1e3,
         "pd_high_ns": (pd_fall - pd_rise) * 1e9,
-        "wake_allowed_ns": (en_again - pd_fall) * 1e9,
-        "mode_first_pulse_ns": (start_after - en_again) * 1e9,
+        "en_after_pd_ns": (en_rises[-1] - pd_fall) * 1e9,
+        "wake_release_ns": (release - pd_fall) * 1e9,
+        "mode_first_pulse_ns": (start_after - release) * 1e9,
         "mode_width_ns": width_after * 1e9,
         "mode_out_mvpp": swing_after * 1e3,
         "mode_width_step_ns": abs(width_after - width_before) * 1e9,

@@ -20,8 +20,17 @@ from .waveform import WaveformError, column, read_table
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 READINGS = ((2, 1), (13, 6))  # (carrier code, width code) of each reading
-READING_STOP = 60e-9
+# DIVOUT falls about 17 ns after EN and again one period later, 52.2 ns after
+# EN at code 13 at tt and about 54 ns on slow capacitors, and the final run
+# must hold two whole pulses. A reading stops at its second fall: 40 ns after
+# EN DIVOUT is high between its two falls at every code and corner.
+READING_STOP = 57e-9
+DIVOUT_HIGH = 40e-9
 FINAL_STOP = 72e-9
+# Trapezoidal integration reads the tank low by about (2 pi f h)^2 / 12, 0.76%
+# at 12 ps. The readings and the final run share the step, so the trim takes it
+# out, as it would take out any common scale of the carrier.
+TANK_STEP = 12e-12
 CARRIER_SPAN = 8e-9
 
 
@@ -38,7 +47,7 @@ def trim_header(header):
     return text
 
 
-def deck(header, netlist, root, ft, wt, stop, name, polarity=0):
+def deck(header, netlist, root, ft, wt, stop, name, polarity=0, until=""):
     return f"""quietpulse trim testbench, {name}
 {header}
 .include {netlist}
@@ -51,7 +60,8 @@ def deck(header, netlist, root, ft, wt, stop, name, polarity=0):
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) v(divout) v(outp) v(outn)
-tran 1p {stop:.3g} 0 4p
+{until}
+tran 1p {stop:.3g} 0 {TANK_STEP:.3g}
 let tank = v(xdut.tp) - v(xdut.tn)
 let out = v(outp) - v(outn)
 set wr_singlescale
@@ -116,7 +126,9 @@ def run(environment, root):
 
     divout_readings, width_readings = [], []
     names = [f"reading_ft{ft}_wt{wt}" for ft, wt in READINGS]
-    tables = simulate_together(folder, [(name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name))
+    until = f"stop when time gt {DIVOUT_HIGH:.3g} when v(divout) lt {0.1 * TRIM_VDD:.3g}"
+    tables = simulate_together(folder, [(name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name,
+                                                    until=until))
                                         for name, (ft, wt) in zip(names, READINGS)])
     for (ft, wt), table in zip(READINGS, tables):
         divout, width = reading(table, TRIM_VDD)

@@ -5,6 +5,7 @@ import pytest
 
 from quietpulse import post, trimbench
 from quietpulse.measure import MeasureError
+from quietpulse.waveform import WaveformError
 from quietpulse.trimbench import BenchError
 
 from signals import STEP, divided, growing_tank, trapezoid
@@ -40,7 +41,8 @@ def test_final_deck_changes_polarity_by_parameter_only():
 
 
 def test_chain_figures():
-    time = np.arange(0, 100e-9, STEP)
+    # 56 ns from a DIVOUT that starts high: two falling edges and one rising
+    time = np.arange(0, 56e-9, STEP)
     table = {
         "time": time,
         "tank": np.sin(2 * np.pi * 4.0e9 * time),
@@ -52,6 +54,14 @@ def test_chain_figures():
     assert figures["divide_ratio"] == pytest.approx(128, abs=0.1)
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-3)
     assert figures["divout_mhz"] == pytest.approx(31.25, rel=1e-3)
+
+
+def test_chain_figures_need_two_falling_edges():
+    time = np.arange(0, 40e-9, STEP)
+    table = {"time": time, "tank": np.sin(2 * np.pi * 4.0e9 * time), "divout": divided(time, 4.0e9, 128),
+             "supply": np.full_like(time, 1.2), "isupply": np.full_like(time, 0.025)}
+    with pytest.raises(MeasureError):
+        post.chain_figures(table, 1.2)
 
 
 def test_vco_figures():
@@ -90,29 +100,50 @@ def test_post_without_table_fails(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def mode_table(after_amplitude=0.2, after_width=1.0e-9, pd_fall=80e-9, pd_current=12e-6):
-    """EN at 0, a pulse at 33 ns, PD from 54 ns to pd_fall, EN again 120 ns later, a pulse 33 ns after."""
+def mode_table(after_amplitude=0.2, after_width=1.0e-9, pd_fall=80e-9, pd_current=12e-6, en_high=False,
+               release=90e-9, run_spans=None):
+    """EN at 0, a pulse at 33 ns, PD from 54 ns to pd_fall and run again release after it, a pulse 33 ns after run.
+
+    EN falls at 64 ns and rises 10 ns after PD falls, or stays high throughout
+    (en_high). run_spans replaces run's high spans after PD.
+    """
     time = np.arange(0, 240e-9, STEP)
-    en_again = pd_fall + 120e-9
     powerdown = np.where((time > 54e-9) & (time < pd_fall), 1.2, 0.0)
-    enable = np.where((time > 0.1e-9) & (time < 64e-9) | (time > en_again), 1.2, 0.0)
+    if en_high:
+        enable = np.where(time > 0.1e-9, 1.2, 0.0)
+    else:
+        enable = np.where((time > 0.1e-9) & (time < 64e-9) | (time > pd_fall + 10e-9), 1.2, 0.0)
+    restart = pd_fall + release
+    spans = [(restart, time[-1] + 1e-9)] if run_spans is None else run_spans
+    run = np.where((time > 0.2e-9) & (time < 54.2e-9), 1.2, 0.0)
+    for start, stop in spans:
+        run[(time > start) & (time < stop)] = 1.2
     carrier = np.sin(2 * np.pi * 4.0e9 * time)
     out = (0.2 * trapezoid(time, 33e-9, 1.0e-9, 100e-12)
-           + after_amplitude * trapezoid(time, en_again + 33e-9, after_width, 100e-12)) * carrier
+           + after_amplitude * trapezoid(time, restart + 33e-9, after_width, 100e-12)) * carrier
     isupply = np.where(powerdown > 0, pd_current, 0.025)
     return {"time": time, "tank": carrier, "out": out, "divout": np.zeros_like(time),
-            "isupply": isupply, "enable": enable, "powerdown": powerdown}
+            "isupply": isupply, "enable": enable, "powerdown": powerdown, "run": run}
 
 
-def test_mode_figures():
-    figures = post.mode_figures(mode_table(), 1.2)
+@pytest.mark.parametrize("en_high, release, en_after_pd", [(False, 90e-9, 10.0), (True, 75e-9, -79.9)])
+def test_mode_figures(en_high, release, en_after_pd):
+    figures = post.mode_figures(mode_table(en_high=en_high, release=release), 1.2)
     assert figures["pd_current_ua"] == pytest.approx(12.0, rel=1e-3)
     assert figures["pd_high_ns"] == pytest.approx(26.0, abs=0.01)
-    assert figures["wake_allowed_ns"] == pytest.approx(120.0, abs=0.01)
+    assert figures["en_after_pd_ns"] == pytest.approx(en_after_pd, abs=0.01)
+    assert figures["wake_release_ns"] == pytest.approx(release * 1e9, abs=0.01)
     assert figures["pd_output_mvpp"] == pytest.approx(0.0, abs=1e-6)
     assert figures["mode_first_pulse_ns"] == pytest.approx(33.0, abs=0.05)
     assert figures["mode_width_step_ns"] == pytest.approx(0.0, abs=0.005)
     assert figures["mode_amplitude_step_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_mode_figures_first_pulse_counts_from_run():
+    # a pulse 33 ns after run, run 40 ns after PD: 33 ns, not 63 ns from EN
+    figures = post.mode_figures(mode_table(release=40e-9), 1.2)
+    assert figures["wake_release_ns"] == pytest.approx(40.0, abs=0.01)
+    assert figures["mode_first_pulse_ns"] == pytest.approx(33.0, abs=0.05)
 
 
 @pytest.mark.parametrize("amplitude, width", [(0.18, 1.1e-9), (0.22, 0.9e-9)])
@@ -131,3 +162,26 @@ def test_mode_figures_need_20_ns_of_powerdown():
 def test_mode_figures_need_the_pulse_after_the_wake():
     with pytest.raises(MeasureError):
         post.mode_figures(mode_table(after_amplitude=0.0), 1.2)
+
+
+@pytest.mark.parametrize("spans", [[], [(80.3e-9, 80.4e-9), (170e-9, 250e-9)]], ids=["never", "glitch at PD fall"])
+def test_mode_figures_need_one_run_rise_after_pd(spans):
+    with pytest.raises(MeasureError):
+        post.mode_figures(mode_table(en_high=True, run_spans=spans), 1.2)
+
+
+def test_mode_figures_refuse_run_before_en():
+    # EN rises 10 ns after PD falls, run 5 ns after
+    with pytest.raises(MeasureError):
+        post.mode_figures(mode_table(release=5e-9), 1.2)
+
+
+def test_mode_figures_need_en_and_run():
+    table = mode_table()
+    table["enable"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        post.mode_figures(table, 1.2)
+    table = mode_table()
+    del table["run"]
+    with pytest.raises(WaveformError):
+        post.mode_figures(table, 1.2)

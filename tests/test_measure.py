@@ -69,6 +69,15 @@ def test_divide_ratio():
     assert measure.divide_ratio(time, tank, divided(time, 4.0e9, 64), 0.6) == pytest.approx(64, abs=0.1)
 
 
+def test_divide_ratio_between_falling_edges():
+    time = np.arange(0, 56e-9, STEP)
+    tank = np.sin(2 * np.pi * 4.0e9 * time)
+    square = divided(time, 4.0e9, 128)
+    assert measure.divide_ratio(time, tank, square, 0.6, "fall") == pytest.approx(128, abs=0.1)
+    with pytest.raises(MeasureError):
+        measure.divide_ratio(time, tank, square, 0.6, "rise")
+
+
 def test_divide_ratio_needs_two_edges():
     time = np.arange(0, 20e-9, STEP)
     tank = np.sin(2 * np.pi * 4.0e9 * time)
@@ -87,7 +96,7 @@ def test_average_power_sign_and_window():
     voltage = np.full_like(time, 1.2)
     current = np.where(time < 5e-9, 0.02, 0.01)
     assert measure.average_power(time, voltage, current, 0, 4.9e-9) == pytest.approx(0.024)
-    assert measure.average_power(time, voltage, current, 5.1e-9, 10e-9) == pytest.approx(0.012)
+    assert measure.average_power(time, voltage, current, 5.1e-9, 9.9e-9) == pytest.approx(0.012)
 
 
 def test_startup_time():
@@ -211,3 +220,19 @@ def test_polarity_needs_two_pulses():
     time, vdiff, tank = polarity_pair(amplitudes=(0.2, 0.0))
     with pytest.raises(MeasureError):
         measure.polarity_figures(time, vdiff, tank, 4.0e9)
+
+
+def test_mean_between_interpolates_the_ends():
+    # a ramp sampled every 0.5 ns, averaged from 1.3 to 6.2 ns: its mid-value
+    time = np.arange(0, 10.01e-9, 0.5e-9)
+    ramp = time * 1e9
+    assert measure.mean_between(time, ramp, 1.3e-9, 6.2e-9) == pytest.approx(3.75, rel=1e-9)
+    assert measure.mean_between(time, ramp, 6.2e-9, 9.9e-9) == pytest.approx(8.05, rel=1e-9)
+
+
+def test_mean_between_needs_the_record():
+    time = np.arange(0, 10.01e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_between(time, time, 2e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_between(time, time, 5e-9, 4e-9)

@@ -123,7 +123,7 @@ save v(first_clock_p) v(first_clock_n) v(first_out_p) v(first_out_n)
 save v(second_clock_p) v(second_clock_n) v(second_out_p) v(second_out_n)
 
 * nominal tank
-tran 4p 110n 0 4p
+tran 12p 110n 0 12p
 meas tran tank_first when v(tp_source)=v(tn_source) rise=100
 meas tran tank_last when v(tp_source)=v(tn_source) rise=400
 let tank_period = (tank_last - tank_first)/300
@@ -204,7 +204,7 @@ set clock2_4g0 = "$&div2_clock_mv_4g0"
 * shell variables because each run opens a new plot.
 alterparam ftank=3.5e9
 reset
-tran 4p 80n 0 4p
+tran 12p 80n 0 12p
 meas tran sq_first when v(sq)=0.6 rise=1
 meas tran sq_last when v(sq)=0.6 rise=2
 let divide_ratio_3g5 = (sq_last - sq_first)*3.5e9
@@ -221,7 +221,7 @@ set clock2_3g5 = "$&clock"
 
 alterparam ftank=4.6e9
 reset
-tran 4p 80n 0 4p
+tran 12p 80n 0 12p
 meas tran sq_first when v(sq)=0.6 rise=1
 meas tran sq_last when v(sq)=0.6 rise=2
 let divide_ratio_4g6 = (sq_last - sq_first)*4.6e9
@@ -239,7 +239,7 @@ set clock2_4g6 = "$&clock"
 alterparam ftank=4.0e9
 alterparam tank_peak=0.3
 reset
-tran 4p 80n 0 4p
+tran 12p 80n 0 12p
 meas tran sq_first when v(sq)=0.6 rise=1
 meas tran sq_last when v(sq)=0.6 rise=2
 let divide_ratio_weak = (sq_last - sq_first)*4.0e9
@@ -290,7 +290,7 @@ foreach divider 1 2
       end
       reset
       let tran_stop = 6.3n + 8*$division/($band*1e8)
-      tran 4p $&tran_stop 0 4p
+      tran 12p $&tran_stop 0 12p
       if $divider = 1
         let output = v(first_out_p) - v(first_out_n)
         let clock = v(first_clock_p) - v(first_clock_n)

@@ -84,7 +84,7 @@ save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) 
 * polarities are compared on the last two pulses, because nbias here comes
 * from a bare diode and still moves the chain's delay by about 25 ps between
 * 37 and 69 ns.
-tran 1p 104n 0 4p
+tran 1p 104n 0 12p
 
 let diff = v(outp)-v(outn)
 meas tran pulse_max max diff from=37n to=40n
@@ -198,7 +198,7 @@ alterparam enable_at_start=1
 foreach code 0 4 7
   alterparam wt=$code
   reset
-  tran 4p 9n 0 4p
+  tran 12p 9n 0 12p
   meas tran code_supply avg v(vdd) from=1n to=4n
   let code_mid = code_supply/2
   meas tran chain_start when v(xpulse.sqb)=code_mid rise=1 from=4n

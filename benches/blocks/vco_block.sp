@@ -55,7 +55,7 @@ Ckickn kick_n tn 1f
 .control
 set num_threads=1
 save v(tp) v(tn) v(tail) i(vtail) i(vsup)
-tran 4p 50n 0 4p
+tran 12p 50n 0 12p
 
 * carrier from 30 periods after 40 ns
 let vd = v(tp) - v(tn)
@@ -114,7 +114,7 @@ foreach code 0 1 2 13 14 15
   alterparam ft=$code
   reset
   save v(tp) v(tn)
-  tran 4p 50n 0 4p
+  tran 12p 50n 0 12p
   let vd = v(tp) - v(tn)
   let tfirst = 0
   let tlast = 0
