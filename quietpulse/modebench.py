@@ -12,15 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from . import post
-from .measure import MeasureError
 from .trimbench import TANK_STEP, BenchError, bench_main, simulate
 from .waveform import column
 
 # mode sequence, in absolute time
 # PD rises while SQ is low after the first pulse (SQ falls up to 52 ns after
-# EN at FT = 8 on slow capacitors), EN falls inside the power-down, PD falls
-# with EN low, and EN rises again inside the wake, so the wake timer and not
-# EN decides when the tails start.
+# EN at FT = 8 on slow capacitors). In the order en-in-wake EN falls inside
+# the power-down and rises again inside the wake, so the wake timer and not EN
+# decides when the tails start.
 PD_RISE = 58e-9
 EN_FALL = 68e-9
 PD_FALL = 84e-9

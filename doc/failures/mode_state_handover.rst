@@ -20,6 +20,13 @@ stopped at its first point with "timestep too small".
 
 The fix leaves the supply and source nodes, the tank nodes, the coil's inner
 nodes and the MIMs' inner nodes to the operating point, and holds the other
-268 nodes. Checked against one continuous deck at 8 ps from EN to PD's fall
-at tt, the supply current after PD agreed within 3% in every window, and over
-the PD current's window (65.5 to 75.5 ns) it read 9.11 uA against 8.97 uA.
+270 nodes. We checked it at tt against one continuous deck from EN to PD's
+fall, both at the 8 ps step of that time and with PD rising 52 ns after EN.
+The supply current after PD agreed within 3% in every window, and over the
+PD current's window (65.5 to 75.5 ns) the handed-on deck read 9.11 uA against
+8.97 uA.
+
+The bench's own PD current then read 8.41 uA from the same tables, because
+its window began at the first sample inside it, and the wake deck's samples
+are 0.5 ns apart while the current still falls. The window's ends are now
+interpolated.
