@@ -17,40 +17,54 @@ from .waveform import column
 CLOCK_PERIOD = 1e-9
 SQUARE_PERIOD = 32 * CLOCK_PERIOD
 ENABLE_AT = 2e-9
-# DIVOUT first falls 16 clock periods after EN, plus about 0.6 ns through the
-# divider's stages and its output buffer; the offsets are taken from the edges
-# as simulated
-FIRST_FALL = ENABLE_AT + 16 * CLOCK_PERIOD + 0.6e-9
-OFFSETS = np.arange(-800e-12, 801e-12, 50e-12)
 EDGE = 50e-12
 
+# The probe runs with POL held through DIVOUT's second fall. The first count
+# after EN can take 32 or 33 clock edges, so only the second fall gives the
+# phase that the sweep's periods will have.
+PROBE_STOP = ENABLE_AT + 16 * CLOCK_PERIOD + SQUARE_PERIOD + 4e-9
 
-def polarity_schedule(offsets=OFFSETS, first_fall=FIRST_FALL, period=SQUARE_PERIOD):
-    """POL edges, one a period, at each offset from the expected falling edge of SQ.
+# Offsets are taken about SQ's falling edge, which the flip-flop's pass gate
+# follows within two inverters. Each offset costs two 32 ns periods, so the
+# steps are 10 ps only where the sampling point can lie and 50 ps out to the
+# edges that the far-edge check needs.
+FINE = np.arange(-10, 11) * 10e-12
+COARSE = np.arange(3, 7) * 50e-12
+OFFSETS = np.concatenate((-COARSE[::-1], FINE, COARSE))
 
-    Every offset is tried once with a rising and once with a falling POL, so
-    POL alternates and each edge changes the value that the flip-flop takes.
-    Period 0 is left out because the flip-flop has just been cleared there.
+# POL edges farther than this from SQ's fall must all agree
+REACH = 250e-12
+
+
+def polarity_schedule(centre, offsets=OFFSETS, period=SQUARE_PERIOD):
+    """POL edges, one a period, at each offset from the sampling estimate centre and its repeats.
+
+    POL alternates, so each edge changes the value that the flip-flop takes.
+    The second pass runs backwards, which tries every offset once rising and
+    once falling whatever the number of offsets.
     """
     edges = []
     level = 0
-    for index, offset in enumerate(np.concatenate((offsets, offsets)), start=1):
+    for index, offset in enumerate(np.concatenate((offsets, offsets[::-1]))):
         level = 1 - level
-        edges.append((first_fall + index * period + offset, level))
+        edges.append((centre + index * period + offset, level))
     return edges
 
 
 def pwl(edges, vdd):
+    if not edges:
+        return "0"
     points = ["0 0"]
     previous = 0
     for time, level in edges:
-        points.append(f"{time:.6g} {previous * vdd:g}")
-        points.append(f"{time + EDGE:.6g} {level * vdd:g}")
+        points.append(f"{time:.9g} {previous * vdd:g}")
+        points.append(f"{time + EDGE:.9g} {level * vdd:g}")
         previous = level
-    return " ".join(points)
+    return f"pwl({' '.join(points)})"
 
 
-def deck(header, netlist, root, vdd, edges, stop, name):
+def deck(header, netlist, root, vdd, edges, stop, name, signals=("divout", "pol", "bbp", "bbn")):
+    vectors = " ".join(f"v({signal})" for signal in signals)
     cells = "\n".join(f".include {root}/cells/{cell}.spice" for cell in ("bias", "div32", "pulse_former", "mixer"))
     return f"""quietpulse POL timing testbench, {name}
 {header}
@@ -73,7 +87,7 @@ Rclock clock_source clock_drive 1k
 xck_n ck clock_drive 0 0 sg13_lv_nmos w=1u l=0.13u
 xck_p ck clock_drive vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-Vpol pol_source 0 pwl({pwl(edges, vdd)})
+Vpol pol_source 0 {pwl(edges, vdd)}
 Rpol pol_source pol 1k
 
 * blocks; the VCO tail is a resistor and the tank sits at VDD
@@ -87,27 +101,30 @@ Rrf rfp rfn 100
 
 .control
 set num_threads=1
-save v(divout) v(pol) v(bbp) v(bbn)
+save {vectors}
 tran 1p {stop:.4g} 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(divout) v(pol) v(bbp) v(bbn)
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
 
 
 def taken_values(time, divout, pol, bbp, bbn, vdd):
-    """For each POL edge: its offset from DIVOUT's falling edge before the next pulse, and whether the pulse took it.
+    """(offset, rising, taken) for each POL edge.
 
-    A pulse on bbn carries POL = 1, one on bbp POL = 0.
+    The offset is from the nearest falling edge of DIVOUT, and the edge is
+    taken when the pulse after DIVOUT's next rise carries the new POL. A pulse
+    on bbn carries POL = 1, one on bbp POL = 0.
     """
     falls = measure.crossings(time, divout, vdd / 2, "fall")
     rises = measure.crossings(time, divout, vdd / 2, "rise")
-    pol_edges = np.sort(np.concatenate((measure.crossings(time, pol, vdd / 2, "rise"),
-                                        measure.crossings(time, pol, vdd / 2, "fall"))))
+    pol_rises = measure.crossings(time, pol, vdd / 2, "rise")
+    pol_falls = measure.crossings(time, pol, vdd / 2, "fall")
+    pol_edges = sorted([(edge, True) for edge in pol_rises] + [(edge, False) for edge in pol_falls])
     results = []
-    for edge in pol_edges:
+    for edge, rising in pol_edges:
         fall = falls[np.argmin(np.abs(falls - edge))]
         later = rises[rises > fall]
         if not len(later):
@@ -120,25 +137,85 @@ def taken_values(time, divout, pol, bbp, bbn, vdd):
             raise MeasureError(f"no baseband pulse after {start:.4g} s")
         if (high_p.max() > level) == (high_n.max() > level):
             raise MeasureError(f"pulse after {start:.4g} s on both or neither baseband input")
-        new_level = float(np.interp(edge + 2 * EDGE, time, pol)) > vdd / 2
-        results.append((edge - fall, (high_n.max() > level) == new_level))
+        results.append((edge - fall, rising, (high_n.max() > level) == rising))
     if not results:
         raise MeasureError("no POL edge with a pulse after it")
     return results
 
 
-def setup_hold(results):
-    """Setup: the latest POL edge before the sampling edge that is still taken.
-    Hold: the earliest edge after it that is no longer taken. Both positive when
-    outside the sampling edge, in seconds, with the sweep's step as resolution.
+def probe_edges(table, vdd):
+    """DIVOUT's second falling edge in the probe run, and the falling edge of SQ nearest to it."""
+    time = table["time"]
+    falls = measure.crossings(time, column(table, "v(divout)"), vdd / 2, "fall")
+    if len(falls) < 2:
+        raise MeasureError(f"{len(falls)} falling DIVOUT edges in the probe run, need two")
+    divout_fall = falls[1]
+
+    square_falls = measure.crossings(time, column(table, "v(sq)"), vdd / 2, "fall")
+    if not len(square_falls):
+        raise MeasureError("no falling SQ edge in the probe run")
+    square_fall = square_falls[np.argmin(np.abs(square_falls - divout_fall))]
+    if abs(square_fall - divout_fall) > 2 * CLOCK_PERIOD:
+        raise MeasureError(f"SQ falls {(square_fall - divout_fall) * 1e9:.3g} ns from DIVOUT in the probe run")
+    return divout_fall, square_fall
+
+
+def direction_bounds(offsets, taken):
+    """Setup and hold of one direction of POL, from its edges' offsets and answers.
+
+    Setup is minus the latest offset up to which every edge was taken, and hold
+    the earliest offset from which none was, so a window that is not monotonic
+    comes out wider rather than failing.
     """
-    offsets = np.array([offset for offset, _ in results])
-    taken = np.array([taken for _, taken in results])
-    if not taken[offsets < offsets.min() / 2].all() or taken[offsets > offsets.max() / 2].any():
-        raise MeasureError("POL edges far before the sampling edge must be taken and far after it must not")
-    setup = -offsets[taken].max()
-    hold = offsets[~taken].min()
-    return setup, hold
+    # Ties sort untaken first, so an offset with both answers counts on neither side.
+    order = np.lexsort((taken, offsets))
+    offsets, taken = offsets[order], taken[order]
+    leading = np.logical_and.accumulate(taken)
+    trailing = np.logical_and.accumulate(~taken[::-1])[::-1]
+    if not leading.any() or not trailing.any():
+        raise MeasureError("the earliest POL edge was refused or the latest taken")
+    return -offsets[leading].max(), offsets[trailing].min()
+
+
+def setup_hold(results, centre, reach=REACH):
+    """Setup and hold in seconds about DIVOUT's fall, from (offset, rising, taken) results.
+
+    Each is the worse of the rising and the falling POL. Edges farther than
+    reach from centre (the probe's estimate of the sampling point) must all
+    agree. Returns the worse pair and the pair of each direction.
+    """
+    if not results:
+        raise MeasureError("no POL edges in the sweep")
+    offsets = np.array([offset for offset, _, _ in results], dtype=float)
+    rising = np.array([bool(rising) for _, rising, _ in results])
+    taken = np.array([bool(taken) for _, _, taken in results])
+
+    # empty sides
+    for direction, name in ((True, "rising"), (False, "falling")):
+        chosen = rising == direction
+        if not chosen.any():
+            raise MeasureError(f"no {name} POL edge in the sweep")
+        if not taken[chosen].any():
+            raise MeasureError(f"no {name} POL edge of the sweep was taken, so it lies wholly after the sampling point")
+        if taken[chosen].all():
+            raise MeasureError(f"every {name} POL edge of the sweep was taken, "
+                               "so it lies wholly before the sampling point")
+
+    # far edges
+    early = offsets < centre - reach
+    late = offsets > centre + reach
+    if not early.any() or not late.any():
+        raise MeasureError(f"the sweep does not reach {reach * 1e12:.0f} ps past the sampling estimate on both sides")
+    if not taken[early].all():
+        raise MeasureError(f"{np.count_nonzero(~taken[early])} POL edges more than {reach * 1e12:.0f} ps "
+                           "before the sampling estimate were not taken")
+    if taken[late].any():
+        raise MeasureError(f"{np.count_nonzero(taken[late])} POL edges more than {reach * 1e12:.0f} ps "
+                           "after the sampling estimate were taken")
+
+    rise = direction_bounds(offsets[rising], taken[rising])
+    fall = direction_bounds(offsets[~rising], taken[~rising])
+    return (max(rise[0], fall[0]), max(rise[1], fall[1])), rise, fall
 
 
 def run(environment, root):
@@ -147,14 +224,30 @@ def run(environment, root):
     netlist = environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
 
-    edges = polarity_schedule()
+    # probe with POL held
+    probe = simulate(folder, "probe", deck(header, netlist, root, vdd, [], PROBE_STOP, "probe",
+                                           signals=("divout", "sq")))
+    divout_fall, square_fall = probe_edges(probe, vdd)
+
+    # sweep about SQ's fall
+    edges = polarity_schedule(square_fall)
     stop = edges[-1][0] + SQUARE_PERIOD
     table = simulate(folder, "polarity", deck(header, netlist, root, vdd, edges, stop, "polarity"))
-    time = table["time"]
-    results = taken_values(time, column(table, "v(divout)"), column(table, "v(pol)"),
+    results = taken_values(table["time"], column(table, "v(divout)"), column(table, "v(pol)"),
                            column(table, "v(bbp)"), column(table, "v(bbn)"), vdd)
-    setup, hold = setup_hold(results)
-    return {"pol_setup_ps": setup * 1e12, "pol_hold_ps": hold * 1e12, "pol_edges": len(results)}
+    (setup, hold), rise, fall = setup_hold(results, square_fall - divout_fall)
+
+    return {
+        "divout_fall_ps": (divout_fall - ENABLE_AT - 16 * CLOCK_PERIOD - SQUARE_PERIOD) * 1e12,
+        "sq_lead_ps": (divout_fall - square_fall) * 1e12,
+        "pol_setup_ps": setup * 1e12,
+        "pol_hold_ps": hold * 1e12,
+        "pol_setup_rise_ps": rise[0] * 1e12,
+        "pol_hold_rise_ps": rise[1] * 1e12,
+        "pol_setup_fall_ps": fall[0] * 1e12,
+        "pol_hold_fall_ps": fall[1] * 1e12,
+        "pol_edges": len(results),
+    }
 
 
 def main():
