@@ -66,8 +66,9 @@ Pins
        block held as with EN low. EN has no effect while PD is high.
    * - POL
      - input
-     - Pulse polarity, taken on the falling edge of DIVOUT and applied to the
-       next pulse. 0 sends the pulse as with POL absent, 1 sends it inverted.
+     - Pulse polarity, sampled on the falling edge of SQ, 0.3 to 0.7 ns
+       before DIVOUT falls, and applied to the next pulse. 0 sends the pulse
+       as with POL absent, 1 sends it inverted.
    * - VTUNE
      - input
      - Varactor control, held at 0.6 V
@@ -147,27 +148,43 @@ reasonable logic meets setup and hold.
    :header-rows: 1
 
    * - Timing about the falling edge of DIVOUT (2 pF)
-     - Value
-     - Source and run
-   * - Sampling point, before DIVOUT falls
-     - 0.42 ns at tt
-     - polarity bench (``make polarity-timing``), schematic
-   * - Setup (POL stable before DIVOUT falls)
-     - 0.42 ns at tt (50 ps steps)
-     - same
-   * - Hold (POL stable after DIVOUT falls)
-     - -0.42 ns at tt (50 ps steps)
-     - same
-   * - Recommended change of POL
-     - rising edge of DIVOUT, 16 ns from the sampling edge
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst
+   * - SQ falls before DIVOUT
+     - 0.43 ns
+     - 0.66 ns
+     - 0.32 ns
      -
+   * - Setup (POL stable before DIVOUT falls)
+     - 0.44 ns
+     - 0.68 ns
+     - 0.33 ns
+     - 0.68 ns
+   * - Hold (POL stable after DIVOUT falls)
+     - -0.38 ns
+     - -0.59 ns
+     - -0.28 ns
+     - -0.28 ns
+   * - Recommended change of POL
+     - rising edge of DIVOUT
+     -
+     -
+     - 16 ns from the sampling edge
 
-The polarity bench drives the divider and the pulse former from a 1 GHz clock
-and moves a POL edge across the sampling edge in 50 ps steps, once rising and
-once falling at each offset. The flip-flop samples SQ, which leads DIVOUT by
-the output buffer's delay into 2 pF, so the window lies before DIVOUT's edge
-and a negative hold means that POL may already change that long before
-DIVOUT falls.
+The figures come from the polarity bench (``make polarity-timing``, one run
+a corner, schematic of the bias cell, div32, pulse former and mixer). The
+bench drives the divider from a 1 GHz clock through an inverter, finds where
+SQ and DIVOUT fall in a first short run, and then moves a POL edge across
+SQ's fall in 10 ps steps within 100 ps and 50 ps steps out to 300 ps, once
+rising and once falling at each offset. Setup and hold are taken for each
+direction and the worse is given. A rising POL needs 40 to 80 ps more setup
+than a falling one. The flip-flop samples SQ, which leads DIVOUT by the
+output buffer's delay into 2 pF, so the window lies before DIVOUT's edge and
+a negative hold means that POL may already change that long before DIVOUT
+falls. POL must therefore be steady from 0.68 ns to 0.28 ns before DIVOUT
+falls.
 
 The two polarities are mirror images down to the attenuators. Between a
 POL = 0 and a POL = 1 pulse the carrier phase steps by 179.98 to 180.02 degrees,

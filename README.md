@@ -145,7 +145,7 @@ recorded in doc/crossings.rst.
 | IBIAS | input | 50 uA reference current into the macro |
 | EN | input | high runs the macro; low opens every tail switch, holds the divider at the count just after DIVOUT rises (so the first pulse follows a full count after EN) and clears the polarity, with the bias on (idle) |
 | PD | input | high powers the macro down (bias, replica legs and tails off, EN ignored); EN may rise 120 ns after PD falls |
-| POL | input | pulse polarity, taken on the falling edge of DIVOUT for the next pulse; change it on the rising edge of DIVOUT |
+| POL | input | pulse polarity, sampled 0.3 to 0.7 ns before DIVOUT falls for the next pulse; change it on the rising edge of DIVOUT |
 | VTUNE | input | varactor control, 0.6 V |
 | FT3..FT0 | input | carrier trim code, a higher code gives a lower carrier |
 | WT2..WT0 | input | pulse width code, a higher code gives a wider pulse |
