@@ -435,14 +435,17 @@ cases by hand without simulation.
      - Trim readings of 52 ns miss the second falling DIVOUT edge at code 13
        on slow capacitors.
      - high
-     - Readings of 60 ns.
+     - Readings that end at DIVOUT's second fall, 57 ns at most (the fall
+       comes about 54 ns after EN at code 13 on slow capacitors).
      - Trim bench at every corner.
    * - R30
      - A mode bench that waits the 1 us wake limit at a 4 ps step would cost
        about 33 CPU minutes a corner.
      - high
      - The datasheet's wake time is 120 ns and the row wake holds the wake
-       deck to it. The mode bench raises EN 120 ns after PD.
+       deck to it. The mode bench runs the power-down and the wake at a 0.5 ns
+       step and raises EN inside the wake, and the wake timer starts the
+       tails (R38, R40).
      - Row wake, mode bench.
    * - R31
      - POL changing every 32 ns is sampled correctly by a flip-flop on the
@@ -466,9 +469,9 @@ cases by hand without simulation.
      - PD falling with EN high lets the tails start before the lines have
        settled.
      - medium
-     - No circuit. The datasheet asks for EN low while PD falls and for EN to
-       rise one wake time later. PD falling with EN high is not simulated.
-     - Datasheet, Power-down.
+     - First no circuit, with a datasheet rule (EN low while PD falls, EN
+       one wake time later). The wake timer now holds the tails off (R40).
+     - Mode bench and mode_en_high (R40).
    * - R35
      - 1% of nbias is 5 mV, 5 to 7% of a tail current.
      - low
@@ -487,6 +490,77 @@ cases by hand without simulation.
      - low
      - Each pulse's phase is taken against the tank.
      - pytest cases of the polarity measurement.
+
+Review of the signed-off bi-phase and power-down macro
+-----------------------------------------------------
+
+The macro with bi-phase, the shaped pulse and power-down was run again on a
+fresh clone and its sign-off records read. These findings came from that
+review. The fixes were made without dropping a row, corner or sample, and no
+limit was eased. R39 and R43 to R47 concern the strobed driver, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - A whole CI run took 46 min on 8 cores and 286 min of CPU time on the
+       reviewing machine, so a 2-core machine would need more than CI's
+       120 min. The design machine is slower still: the chain deck alone at
+       tt took 323 s of CPU for 76 ns at a 4 ps step.
+     - high
+     - Every tank transient runs at a 12 ps maximum step, which needs about
+       half the Newton iterations of 4 ps. Trapezoidal integration then reads
+       the tank 0.76% low, but the trim readings and the final run share the
+       step, so the trim takes the scale out. On one final trim deck at tt
+       the carrier read 4.0014, 3.9939 and 3.9849 GHz at 8, 10 and 12 ps, and
+       width, output, leakage and the bi-phase figures moved by 0.3% or less.
+       The reading decks and the chain deck stop at DIVOUT's second fall, the
+       vco deck ends at 30 ns before the first pulse, the wake deck at 520 ns
+       and the core bench's decks at 22 ns. The mode bench hands its state
+       from deck to deck and runs the power-down and the wake with gear at a
+       0.5 ns step (doc/failures, mode bench state handover). The core is drawn
+       with wider fingers, so its extraction has 59 MOS instances instead of
+       228, which took 19 to 25% off every whole-macro deck.
+     - Simulation time, from the fresh-clone CI run.
+   * - R40
+     - PD falling with EN high, or EN rising inside the wake, starts the tails
+       before the gate lines have recharged (in the EN-high order run rose
+       0.59 ns after PD fell, and the first pulse left 53 ns after it).
+     - medium
+     - run is EN and a latched ready, which PD clears and the wake timer sets
+       about 70 mV under the level at which boost ends, so the tails start
+       7 to 9 ns after the wake copies let go of the lines, whatever EN does.
+       The timer node sits at VDD while PD is high, so PD falling with EN
+       high passes no pulse of run. This replaces R34's datasheet rule.
+     - Mode bench (EN rising 10 ns after PD falls, inside the wake) at every
+       corner in CI, rows pd_current, wake_width and wake_amplitude. Bench
+       mode_en_high (EN high throughout) at the six sign-off corners and the
+       crossings (``make mode-orders``, ``make crossings``), in Crossings.
+   * - R41
+     - POL's setup and hold were known at tt only. The timing bench's sweep
+       sat about a fixed guess of DIVOUT's edge, so it missed the sampling
+       point at ss_cold and ff_hot, and an empty side raised a ValueError.
+     - medium
+     - The bench finds SQ's and DIVOUT's falls in a short first run, centres
+       its sweep on SQ's fall, takes setup and hold for each direction of POL
+       and fails as a measurement error on an empty or disagreeing side.
+       Worst over tt, ss_cold and ff_hot: setup 0.68 ns, hold -0.28 ns about
+       DIVOUT's fall.
+     - ``make polarity-timing`` at tt, ss_cold and ff_hot, in the datasheet.
+   * - R42
+     - The project's crossings of the trim, block and model benches had not
+       been rerun since the shaped pulse and the power-down.
+     - low
+     - Rerun with the design of this review, every bench at the three
+       crossings.
+     - Crossings (``make crossings``).
 
 Runs that cover the findings
 ----------------------------
