@@ -525,7 +525,7 @@ built yet.
        vco deck ends at 30 ns before the first pulse, the wake deck at 520 ns
        and the core bench's decks at 22 ns. The mode bench hands its state
        from deck to deck and runs the power-down and the wake with gear at a
-       0.5 ns step (doc/failures, mode bench state handover). The core is drawn
+       0.5 ns step (failure note Mode bench state handover). The core is drawn
        with wider fingers, so its extraction has 59 MOS instances instead of
        228, which took 19 to 25% off every whole-macro deck.
      - Simulation time, from the fresh-clone CI run.
