@@ -83,7 +83,7 @@ only around the second pulse's sampling edge, and the width, output and
 leakage rows above are judged on that POL = 1 pulse. The mode bench sends a
 pulse, raises PD while SQ is low, lets PD fall with EN low and raises EN 120
 ns later, at every corner. The first pulse leaves 32.3 to 36.1 ns after that
-EN rise. The drawn core is 11592 um^2 with 572 fF of wiring capacitance, and
+EN rise. The drawn core is 14497 um^2 with 575 fF of wiring capacitance, and
 its picture, doc/vco_core_layout.png, is written by layout/vco_core.py.
 
 The planted faults are all caught: the div32 clock slip by the divide ratio
