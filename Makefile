@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := bias_loop vco_block divider_block output_block wake mode mode_en_high trim model
-CROSSINGS := ss_cold_bcs ff_lowv_hot_bcs ff_lowv_hot_wcs
+CROSSINGS := ss_cold_bcs,ff_lowv_hot_bcs,ff_lowv_hot_wcs
 
 .PHONY: all requirements layout chain blocks crossings mode-orders montecarlo polarity-timing pytest signoff test datasheet clean
 
@@ -26,31 +26,35 @@ blocks: requirements layout
 	signoff sim benches/blocks.toml output_block --corner tt
 
 # each block's bench, the trim bench and the model bench at the crossings of the
-# ranges, outside CI; the logs land in build/crossings/ and doc/crossings.rst
+# ranges, outside CI, one bench after another with its three crossings side by
+# side; the logs and CPU times land in build/crossings/ and doc/crossings.rst
 # records them
 crossings: requirements layout
 	mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-		for bench in $(BLOCK_BENCHES); do \
-			echo "== signoff sim benches/blocks.toml $$bench --corner $$corner"; \
-			signoff sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
-				> build/crossings/$$bench.$$corner.log 2>&1; \
-			echo "exit $$?"; \
-			grep "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
-		done; \
-	done
+	@failed=""; \
+	for bench in $(BLOCK_BENCHES); do \
+		echo "== signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) -j 3"; \
+		/usr/bin/time -f "%e s elapsed, %U s user" -o build/crossings/$$bench.time \
+			signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) -j 3 --samples 0 \
+			--out build/signoff/cross.$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/crossings/$$bench.time; \
+		grep "^$$bench " build/crossings/$$bench.log || tail -3 build/crossings/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-# PD rising and falling while EN stays high, at the sign-off corners, outside
-# CI; the order with EN rising inside the wake is the sign-off's mode bench
-ORDER_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_bcs
+# PD rising and falling while EN stays high, at the sign-off corners side by
+# side, outside CI; the order with EN rising inside the wake is the sign-off's
+# mode bench
+ORDER_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs
 mode-orders: requirements layout
 	mkdir -p build/orders
-	@for corner in $(ORDER_CORNERS); do \
-		echo "== signoff sim benches/blocks.toml mode_en_high --corner $$corner"; \
-		signoff sim benches/blocks.toml mode_en_high --corner $$corner --samples 0 \
-			> build/orders/$$corner.log 2>&1 || { tail -5 build/orders/$$corner.log; exit 1; }; \
-		grep "^mode_en_high $$corner:" build/orders/$$corner.log || tail -3 build/orders/$$corner.log; \
-	done
+	@echo "== signoff sim benches/blocks.toml mode_en_high --corner $(ORDER_CORNERS) -j 3"
+	@/usr/bin/time -f "%e s elapsed, %U s user" -o build/orders/orders.time \
+		signoff sim benches/blocks.toml mode_en_high --corner $(ORDER_CORNERS) -j 3 --samples 0 \
+		--out build/signoff/orders > build/orders/orders.log 2>&1; \
+	status=$$?; cat build/orders/orders.time; \
+	grep "^mode_en_high " build/orders/orders.log || tail -5 build/orders/orders.log; \
+	exit $$status
 
 # the trim bench over 30 fixed-seed mismatch samples at tt, outside CI;
 # doc/montecarlo.rst is generated from its run folders
