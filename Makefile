@@ -66,16 +66,14 @@ montecarlo: requirements layout
 	mv build/montecarlo.rst doc/montecarlo.rst
 
 # POL setup and hold about DIVOUT's falling edge at tt and the two extreme
-# corners, outside CI; the datasheet records the figures
-TIMING_CORNERS := tt ss_cold ff_hot
+# corners side by side, outside CI; the datasheet records the figures
+TIMING_CORNERS := tt,ss_cold,ff_hot
 polarity-timing: requirements layout
 	mkdir -p build/polarity
-	@for corner in $(TIMING_CORNERS); do \
-		echo "== signoff sim benches/blocks.toml polarity --corner $$corner"; \
-		signoff sim benches/blocks.toml polarity --corner $$corner --samples 0 \
-			> build/polarity/$$corner.log 2>&1 || { tail -5 build/polarity/$$corner.log; exit 1; }; \
-		grep "^polarity $$corner:" build/polarity/$$corner.log || tail -3 build/polarity/$$corner.log; \
-	done
+	@echo "== signoff sim benches/blocks.toml polarity --corner $(TIMING_CORNERS) -j 3"
+	@signoff sim benches/blocks.toml polarity --corner $(TIMING_CORNERS) -j 3 --samples 0 \
+		--out build/signoff/polarity > build/polarity/polarity.log 2>&1 || { tail -5 build/polarity/polarity.log; exit 1; }
+	@grep "^polarity " build/polarity/polarity.log
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests

@@ -103,8 +103,8 @@ meas tran bbn_high max v(bbn) from=101n to=104n
 meas tran bbn_max max v(bbn) from=69n to=72n
 meas tran bbp_max max v(bbp) from=101n to=104n
 let gate = v(xdrv.gatep)-v(xdrv.gaten)
-meas tran gate_max max gate from=37.3n to=37.8n
-meas tran gate_min min gate from=37.3n to=37.8n
+meas tran gate_max max gate from=37n to=40n
+meas tran gate_min min gate from=37n to=40n
 meas tran vblo_dc avg v(vblo) from=10n to=30n
 meas tran vbdrv_dc avg v(vbdrv) from=10n to=30n
 meas tran idle_max max diff from=0.2n to=0.9n
