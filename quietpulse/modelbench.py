@@ -14,7 +14,7 @@ import numpy as np
 from . import measure, model, trim
 from .measure import MeasureError
 from .model import ModelError
-from .trimbench import READINGS, TANK_STEP, TRIM_VDD, bench_main, simulate, simulate_together, trim_header
+from .trimbench import READINGS, TANK_STEP, TRIM_VDD, bench_main, simulate, simulate_each, trim_header
 from .trimbench import deck as macro_deck
 from .waveform import column, uniform
 
@@ -32,8 +32,8 @@ SWEEP_START = 12e-9
 CODE_STEP = 3e-9
 CODE_READ = 2e-9
 
-# width readings, one width code a pulse at a mid-bank carrier code, so that
-# they can run beside the carrier readings
+# width readings, one width code a pulse at a mid-bank carrier code, in a deck
+# of their own beside the carrier readings
 WIDTH_PERIOD = 12e-9
 FIRST_EDGE = 10e-9
 WIDTH_SWEEP_CODE = 8
@@ -411,7 +411,7 @@ def run(environment, root):
     # the trim readings at 1.2 V and 27 C
     carrier_stop = SWEEP_START + len(CARRIER_CODES) * CODE_STEP
     square_edges = [FIRST_EDGE + index * WIDTH_PERIOD for index in range(len(WIDTH_CODES))]
-    carrier_table, width_table = simulate_together(folder, [
+    carrier_table, width_table = simulate_each(folder, [
         ("carrier_codes", pulse_path_deck(trim_conditions, netlist, "carrier_codes", TRIM_VDD,
                                           carrier_schedule(CARRIER_CODES), [(0.0, 0)], [], carrier_stop,
                                           saves="tank")),
@@ -440,7 +440,7 @@ def run(environment, root):
     macro = f"macro_ft{ft_code}_wt{wt_code}"
     if corner == "tt":
         decks.append((macro, macro_deck(header, netlist, root, ft_code, wt_code, MACRO_STOP, macro)))
-    tables = simulate_together(folder, decks)
+    tables = simulate_each(folder, decks)
     pulse = pulse_parameters(tables[0], vdd)
     jitter, switching_point, current = jitter_estimate(folder, header, netlist, vdd, wt_code, pulse["width_s"])
 

@@ -73,31 +73,27 @@ wrdata {name}.txt tank out divout
 
 
 def simulate(folder, name, text):
-    return simulate_together(folder, [(name, text)])[0]
+    """Run one deck in its own ngspice and read its table."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    table = folder / f"{name}.txt"
+    if table.exists():
+        table.unlink()
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
+        raise BenchError(f"{name}: ngspice failed (exit {process.returncode}); see {name}.log")
+    return read_table(table)
 
 
-def simulate_together(folder, decks):
-    """Run each (name, deck text) in its own ngspice at once and read their tables."""
-    running = []
-    for name, text in decks:
-        path = folder / f"{name}.sp"
-        path.write_text(text)
-        table = folder / f"{name}.txt"
-        if table.exists():
-            table.unlink()
-        log = open(folder / f"{name}.log", "w")
-        running.append((name, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                                    stderr=subprocess.STDOUT)))
-    failed = []
-    for name, log, process in running:
-        process.wait()
-        log.close()
-        log_text = (folder / f"{name}.log").read_text(errors="replace")
-        if process.returncode != 0 or re.search(r"(?im)^\s*error", log_text):
-            failed.append(f"{name}: ngspice failed (exit {process.returncode}); see {name}.log")
-    if failed:
-        raise BenchError("; ".join(failed))
-    return [read_table(folder / f"{name}.txt") for name, _ in decks]
+def simulate_each(folder, decks):
+    """Run each (name, deck text) in turn and read their tables.
+
+    One deck at a time, because signoff gives every bench run one core, and
+    two simulators on a core's share of the machine cost more CPU time.
+    """
+    return [simulate(folder, name, text) for name, text in decks]
 
 
 def reading(table, vdd):
@@ -127,7 +123,7 @@ def run(environment, root):
     divout_readings, width_readings = [], []
     names = [f"reading_ft{ft}_wt{wt}" for ft, wt in READINGS]
     until = f"stop when time gt {DIVOUT_HIGH:.3g} when v(divout) lt {0.1 * TRIM_VDD:.3g}"
-    tables = simulate_together(folder, [(name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name,
+    tables = simulate_each(folder, [(name, deck(trim_header(header), netlist, root, ft, wt, READING_STOP, name,
                                                     until=until))
                                         for name, (ft, wt) in zip(names, READINGS)])
     for (ft, wt), table in zip(READINGS, tables):
