@@ -117,14 +117,16 @@ Enable timing
 -------------
 
 IBIAS and the references stay on while EN is low. When EN rises, the VCO
-reaches 90% of its final amplitude in 2.3 to 3.4 ns, and the supply current
-is within 5% of its final value 6.0 to 7.3 ns after EN, with a tank amplitude
-overshoot of at most 1.3% (vco bench). The divider counts a full 32 cycles
-of its 1 GHz clock before the first rising edge of SQ, so the first pulse
-leaves 32.0 to 36.3 ns after EN. By then the carrier and the amplitude have
-settled, and the first pulse has the same width, amplitude and carrier as
-the later ones (trim bench final run, first_* figures). Pulses then follow
-every 128 carrier cycles while EN stays high.
+reaches 90% of its final amplitude in 1.58 to 2.37 ns, and the supply current
+is within 5% of its final value 5.47 to 6.62 ns after EN, with a tank
+amplitude overshoot of at most 0.43% (vco bench). The final values are taken
+from 20 to 30 ns after EN, before the first pulse. The divider counts a full
+32 cycles of its 1 GHz clock before the first rising edge of SQ, so the first
+pulse leaves 32.8 to 36.0 ns after EN. By then the carrier and the amplitude
+have settled, and the first pulse has the same width, amplitude and carrier
+as the later ones (trim bench final run, first_* figures). Pulses then follow
+every 128 carrier cycles while EN stays high. EN only takes effect once a
+power-down's wake has ended (see Power-down).
 
 .. image:: plots/startup.png
 
@@ -187,31 +189,38 @@ falls. POL must therefore be steady from 0.68 ns to 0.28 ns before DIVOUT
 falls.
 
 The two polarities are mirror images down to the attenuators. Between a
-POL = 0 and a POL = 1 pulse the carrier phase steps by 179.98 to 180.02 degrees,
-the amplitude by at most 0.009 dB and the width by at most 0.005 ns
-(trim bench final run with POL changing, ``.ci/run`` on a fresh clone, schematic with the extracted core).
+POL = 0 and a POL = 1 pulse the carrier phase steps by 179.98 to 180.00
+degrees, the amplitude by at most 0.035 dB and the width by at most 0.0044 ns
+over the six corners, and by 179.78 to 180.19 degrees, 0.072 dB and 0.018 ns
+over the 10 mismatch samples at tt (trim bench final run with POL changing,
+``.ci/run`` on a fresh clone, schematic with the extracted core).
 
 Power-down
 ----------
 
 EN low is the idle state. The tails are open and the divider is held, but
 IBIAS, the nbias buffer and the replica legs stay on, so every line is
-settled and the enable timing below holds. The macro then draws
+settled and the enable timing above holds. The macro then draws
 2.61 mA.
 
 PD high is the power-down state. The nbias buffer's amplifier and source are
 switched off, nbias and the three gate lines (vblo, vbclk, vbdrv) are
 clamped to VSS, every replica leg and tail is off and every block is held as
-with EN low, whatever EN does. The macro then draws 2.3 to 15.5 uA from VDD
-(mode bench, mean over the last 10 ns of 26 ns with PD high, ``.ci/run`` on a fresh clone, schematic with the extracted core).
+with EN low, whatever EN does. The macro then draws 2.2 to 14.8 uA from VDD
+(mode bench, mean over the last 10 ns of 26 ns with PD high, ``.ci/run`` on a
+fresh clone, schematic with the extracted core). The current is still
+falling then, as the mixer's gates discharge into their coupling
+capacitors. After a settled power-down the wake deck reads 0.04 to 3.8 uA.
 IBIAS keeps flowing into its own diode and is not counted.
 
 After PD falls, a timer in the bias cell (a MIM discharged by a fraction of
-IBIAS) connects copies of the replica legs to the gate lines for about 60 ns,
-so the lines recharge in tens of nanoseconds. The wake deck, with EN low,
-finds every line and the supply current within 1% of their idle values
-71 to 91 ns after PD falls (``.ci/run`` on a fresh clone, schematic with the extracted core). The wake time is therefore given as
-120 ns.
+IBIAS) connects copies of the replica legs to the gate lines, so the lines
+recharge in tens of nanoseconds. When the copies let go, the timer also
+releases the tails: run, the enable of every tail and block, is EN and a
+latch that PD clears and the timer sets. The tails therefore start 77 to
+93 ns after PD falls whatever EN does, and EN may rise at any time. The wake
+deck, with EN low, finds every line and the supply current within 1% of their
+idle values 77 to 92 ns after PD falls. The wake time is given as 120 ns.
 
 .. list-table::
    :header-rows: 1
@@ -220,22 +229,46 @@ finds every line and the supply current within 1% of their idle values
      - Rule
    * - Enter power-down
      - PD may rise at any time. The gates then stop a pulse under way (the
-       mode bench raises PD while SQ is low, between pulses).
+       mode benches raise PD while SQ is low, between pulses).
    * - Leave power-down
-     - Hold EN low while PD falls, and raise EN at least 120 ns (the wake
-       time) after PD has fallen.
-   * - EN after the wake
-     - The first pulse leaves 32.3 to 36.1 ns after EN, with the width and
-       amplitude of a pulse before the power-down (mode bench).
+     - PD may fall with EN high or low. The tails start when the wake timer
+       ends, 77 to 93 ns after PD falls.
+   * - EN during the wake
+     - EN may rise at any time. The macro starts when the wake has ended.
+   * - First pulse after the wake
+     - Leaves 32.7 to 35.5 ns after the tails start, with the width and
+       amplitude of a pulse before the power-down.
 
-PD falling with EN high starts the tails before the lines have recharged. It
-is not simulated and its first pulses are not specified.
+Two benches run the orders at every corner. The mode bench (in CI) lets EN
+rise at t = 0 and a pulse leave, raises PD 58 ns after EN while SQ is low,
+lowers EN 10 ns later, lets PD fall after 26 ns and raises EN again 10 ns
+after that, inside the wake. The bench mode_en_high (``make mode-orders``,
+outside CI) keeps EN high throughout. Both hold the tails' start-up kicks
+over the whole window in which the timer can release them.
 
-The mode bench runs this sequence at every corner: EN rises at t = 0, a pulse
-leaves, PD rises 58 ns after EN while SQ is low, EN falls 10 ns later, PD
-falls after 26 ns and EN rises again 120 ns after that. The first pulse after
-that EN rise differs from the pulse before the power-down by at most
-0.002 ns in width and 0.03 dB in amplitude (``.ci/run`` on a fresh clone, schematic with the extracted core).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - EN inside the wake (mode)
+     - EN high throughout (mode_en_high)
+   * - Tails start after PD falls
+     - 77.0 to 92.9 ns
+     - 77.0 to 92.9 ns
+   * - First pulse after the tails start
+     - 32.7 to 35.5 ns
+     - 32.7 to 35.5 ns
+   * - Width step against the pulse before PD
+     - 0.0018 ns at most
+     - 0.0018 ns at most
+   * - Amplitude step against the pulse before PD
+     - 0.016 dB at most
+     - 0.022 dB at most
+
+The mode figures come from ``.ci/run`` on a fresh clone and the
+mode_en_high figures from ``make mode-orders``, both over the six corners
+above with the schematic blocks and the extracted core. The crossings give
+the same picture (Crossings, Power-down orders).
 
 Trim procedure
 --------------
