@@ -302,16 +302,17 @@ half a step, 0.5%, at the trim point.
 Electrical characteristics
 --------------------------
 
-The figures come from two runs. The corner figures are from one ``make
-signoff`` (``signoff run`` on signoff/quietpulse.toml and then on
-signoff/vco_core.toml) over the six corners above. The mismatch figures are
-from ``make montecarlo``, the trim bench over 30 fixed-seed mismatch samples
-at tt, each trimmed with its own readings. In both, every block is simulated
-from its schematic and the VCO core from its extracted netlist. Min and max
-are over the six corners and, where a mismatch range is given, over the 30
-samples as well. Typ is tt. The model's figures come from the model (see
-Model of the output), with its parameters from the model bench's block
-simulations at each corner; they have no mismatch run.
+Every figure comes from one ``.ci/run`` on a fresh clone (``signoff run`` on
+signoff/quietpulse.toml and then on signoff/vco_core.toml, both SIGNOFF
+PASS) over the six corners above and, where the source says so, the 10
+fixed-seed mismatch samples at tt, each trimmed with its own readings. Every
+block is simulated from its schematic and the VCO core from its extracted
+netlist, with trapezoidal integration at a 12 ps step (see the project's notes on
+simulation time). Min and max are over the six corners and, where a
+mismatch range is given, over the samples as well. Typ is tt. The model's
+figures come from the model (see Model of the output), with its parameters
+from the model bench's block simulations at each corner, and have no
+mismatch run.
 
 .. list-table::
    :header-rows: 1
@@ -322,193 +323,187 @@ simulations at each corner; they have no mismatch run.
      - Typ
      - Max
      - Unit
-     - Source and run
+     - Source
    * - Carrier after trim
-     - 3.992
-     - 4.011
-     - 4.023
+     - 3.979
+     - 3.983
+     - 4.021
      - GHz
-     - trim bench, schematic and extracted core, .ci/run; 4.011 to 4.014
-       over mismatch (make montecarlo, before the shaped pulse)
+     - trim bench; 3.979 to 3.983 over the mismatch samples
    * - Carrier of the core alone after trim
-     - 3.990
-     - 3.990
-     - 4.009
+     - 3.981
+     - 3.998
+     - 4.000
      - GHz
-     - core bench on the extracted core with schematic loads, signoff run
-       signoff/vco_core.toml (five corners)
+     - core bench on the extracted core with schematic loads, signoff/vco_core.toml (five corners, codes 4, 7 and 11)
    * - Pulse width at half envelope after trim
+     - 0.969
      - 0.981
-     - 0.981
-     - 1.100
+     - 1.099
      - ns
-     - trim bench, .ci/run; no mismatch record of the shaped pulse yet
+     - trim bench; 0.969 to 1.040 over the mismatch samples
    * - Output, differential peak-to-peak into 100 ohm
-     - 261
-     - 383
-     - 410
+     - 259
+     - 381
+     - 408
      - mV
-     - trim bench, .ci/run (worst at ss_cold_bcs)
+     - trim bench, worst at ss_cold_bcs; 374 to 389 over the mismatch samples
    * - Carrier leakage between pulses, below pulse peak
-     - 59.4
-     - 100.0
+     - 55.8
+     - 100.5
      -
      - dB
-     - trim bench, .ci/run; 99.9 or more over the corners, 59.4 or more
-       over the 10 mismatch samples
+     - trim bench; 100.1 or more at the corners, 55.8 or more over the mismatch samples
    * - Divide ratio, carrier to pulse rate
-     - 128.00
+     - 127.99
      - 128.00
      - 128.00
      -
-     - chain bench, make signoff
+     - chain bench
    * - Oscillator at 90% of final amplitude after EN
-     - 1.57
-     - 1.90
-     - 2.43
+     - 1.58
+     - 1.89
+     - 2.37
      - ns
-     - vco bench, .ci/run
+     - vco bench
    * - Supply current within 5% of final after EN
-     - 5.69
-     - 5.83
-     - 6.94
+     - 5.47
+     - 5.85
+     - 6.62
      - ns
-     - vco bench, .ci/run
+     - vco bench, final over 20 to 30 ns
    * - Tank amplitude overshoot after EN
-     - 1.00
-     - 1.00
-     - 1.22
+     - 0.18
+     - 0.18
+     - 0.43
      - %
-     - vco bench, .ci/run
+     - vco bench, final over 20 to 30 ns
    * - First pulse after EN
-     - 31.7
-     - 33.3
-     - 36.3
+     - 32.8
+     - 34.1
+     - 36.0
      - ns
-     - trim bench final run, make signoff (32.0 to 36.3) and make
-       montecarlo (31.7 to 33.8)
+     - trim bench final run, corners and mismatch samples
    * - Supply power, EN high
      - 25.9
      - 32.0
-     - 37.6
+     - 37.7
      - mW
-     - chain bench at codes FT 8, WT 4, make signoff; the specification
-       bounds it at tt only (34 mW)
+     - chain bench at codes FT 8, WT 4; the specification bounds it at tt only (34 mW)
    * - nbias buffer phase margin
      - 74.1
      - 77.3
      - 79.9
      - degrees
-     - bias_loop bench, .ci/run
+     - bias_loop bench
    * - Output -10 dB bandwidth
-     - 1.341
-     - 1.418
-     - 1.443
+     - 1.342
+     - 1.420
+     - 1.444
      - GHz
-     - model, .ci/run (worst at ff_hot)
+     - model, worst at ff_hot
    * - -10 dB band, lower and upper edge
-     - 3.232
+     - 3.272
      -
-     - 4.793
+     - 4.742
      - GHz
-     - model, make signoff; lower edge 3.232 to 3.318, upper edge 4.665 to
-       4.793
+     - model; lower edge 3.272 to 3.346, upper edge 4.673 to 4.742
    * - Centre frequency of the -10 dB band
-     - 3.980
-     - 4.013
-     - 4.013
+     - 3.982
+     - 3.982
+     - 4.020
      - GHz
-     - model, make signoff
+     - model
    * - First sidelobe below the main lobe
      - 18.3
-     - 19.7
+     - 19.8
      - 20.7
      - dB
-     - model, ``.ci/run`` on a fresh clone, schematic with the extracted core; stretch row 20 dB
+     - model; stretch row 20 dB
    * - Peak power density, POL held
      - -40.7
-     - -37.2
+     - -37.3
      - -36.0
      - dBm/MHz
-     - model, ``.ci/run`` on a fresh clone, schematic with the extracted core
+     - model
    * - Peak power density, PRBS9 on POL
      - -55.4
-     - -52.0
+     - -52.1
      - -50.8
      - dBm/MHz
-     - model with each corner's recorded pulse, ``.ci/run`` on a fresh clone, schematic with the extracted core
+     - model with each corner's recorded pulse
    * - Margin under the indoor UWB mask, PRBS9 on POL
      - 7.9
-     - 10.7
+     - 10.8
      - 14.1
      - dB
-     - model, ``.ci/run`` on a fresh clone, schematic with the extracted core; 10.9 dB for the transistor pulse at tt
+     - model; 11.0 dB for the transistor pulse at tt
    * - Carrier phase, POL = 1 against POL = 0
-     - 179.98
-     - 180.00
-     - 180.02
+     - 179.78
+     - 179.99
+     - 180.19
      - degrees
-     - trim bench final run, ``.ci/run`` on a fresh clone, schematic with the extracted core
+     - trim bench final run; 179.78 to 180.19 over the mismatch samples
    * - Amplitude step between polarities
      -
-     - 0.003
-     - 0.009
+     - 0.006
+     - 0.072
      - dB
-     - same
+     - same; 0.072 at most over the mismatch samples
    * - Width step between polarities
      -
      - 0.002
-     - 0.005
+     - 0.018
      - ns
-     - same
+     - same; 0.018 at most over the mismatch samples
    * - Supply current, EN low (idle)
      -
      - 2.61
      -
      - mA
-     - wake deck, after the wake at tt, ``.ci/run`` on a fresh clone, schematic with the extracted core
+     - wake deck, after the wake at tt
    * - Supply current, PD high
-     - 2.3
-     - 6.6
-     - 15.5
+     - 2.2
+     - 6.4
+     - 14.8
      - uA
-     - mode bench, ``.ci/run`` on a fresh clone, schematic with the extracted core; IBIAS not counted
+     - mode bench, mean over the last 10 ns of 26 ns; IBIAS not counted
    * - Wake time after PD falls (EN low)
-     - 70.6
-     - 78.8
-     - 90.5
+     - 76.7
+     - 87.0
+     - 92.3
      - ns
-     - wake deck, ``.ci/run`` on a fresh clone, schematic with the extracted core; the datasheet value is 120 ns
+     - wake deck; the datasheet value is 120 ns
+   * - Tails start after PD falls
+     - 77.0
+     - 87.7
+     - 92.9
+     - ns
+     - mode bench, EN rising inside the wake
    * - Mean output power
-     - -25.5
-     - -22.5
-     - -21.4
+     - -26.4
+     - -22.9
+     - -21.8
      - dBm
-     - model, make signoff
+     - model
    * - Trailing-edge jitter, estimate from .noise
-     - 1.11
-     - 1.11
-     - 1.31
+     - 1.09
+     - 1.14
+     - 1.24
      - ps rms
-     - model bench's .noise deck of the delay chain with the bias cell, make
-       signoff
+     - model bench's .noise deck of the delay chain with the bias cell
    * - Model against one transistor pulse, -10 dB bandwidth
      -
-     - 2.7
+     - 0.6
      -
      - %
-     - model bench at tt, make signoff (model 1.561 GHz, transistor pulse
-       1.520 GHz)
+     - model bench at tt (model 1.420 GHz, transistor pulse 1.429 GHz)
 
 The model bench trims its own part from its block decks, whose SQ is not
 locked to the carrier, so its width readings can differ from the trim
 bench's by a few tens of picoseconds and it may pick a width code one away.
-
-The figures in the rows above that name ``.ci/run`` come from one run of
-``.ci/run`` on a fresh clone (both configurations SIGNOFF PASS). The other
-rows of this table come from the earlier ``make signoff`` and ``make
-montecarlo`` runs named in them and were not rerun with the shaped pulse and
-the power-down.
+The mismatch record of 30 samples (``make montecarlo``) predates the shaped
+pulse and the 12 ps step, and no figure above is taken from it.
 
 Output spectrum
 ---------------
