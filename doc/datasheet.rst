@@ -291,13 +291,16 @@ Example, the readings of the trim bench at tt:
 
 ::
 
-    $ python3 -m quietpulse.trim --divout 2:32.881e6 13:29.793e6 --width 1:0.819e-9 6:1.156e-9
+    $ python3 -m quietpulse.trim --divout 2:32.618e6 13:29.605e6 --width 1:0.8268e-9 6:1.1961e-9
     ft_code = 7
-    wt_code = 4
-    carrier_fit_ghz = 4.0145
+    wt_code = 3
+    carrier_fit_ghz = 3.9858
 
 One FT step moves the carrier by about 1%, so the trim leaves at most about
-half a step, 0.5%, at the trim point.
+half a step, 0.5%, at the trim point. The readings above were simulated at a
+12 ps step, which reads the tank 0.76% low, so the fitted carrier carries
+that scale too. A part's own readings carry no such scale, and the program
+picks its code the same way.
 
 Electrical characteristics
 --------------------------
@@ -524,13 +527,14 @@ both halves of the real output with the whole indoor mask of 47 CFR 15.517
 (-75.3 dBm/MHz from 0.96 to 1.61 GHz, -53.3 to 1.99 GHz, -51.3 to 3.1 GHz,
 -41.3 to 10.6 GHz and -51.3 above). The least margin is 7.9 dB
 (ff_hot) to 14.1 dB over the corners, at the carrier where the main lobe meets
--41.3 dBm/MHz at five corners and at the 1.61 GHz step at one. The transistor pulse of the whole macro at tt, taken as a
-random-polarity train, gives 10.9 dB.
+-41.3 dBm/MHz at five corners and at the 1.61 GHz step at one (ff_hot). The
+transistor pulse of the whole macro at tt, taken as a random-polarity train,
+gives 11.0 dB.
 
 .. image:: plots/mask_tt.png
 
-The -10 dB bandwidth is 1.341 to 1.443 GHz and the first sidelobe
-18.3 to 20.7 dB below the main lobe (model).
+The -10 dB bandwidth is 1.342 to 1.444 GHz and the first sidelobe
+18.3 to 20.7 dB below the main lobe (model, ``.ci/run`` on a fresh clone).
 
 .. image:: plots/pulse_tt.png
 

@@ -209,6 +209,6 @@ The datasheet's plots in doc/plots/ are drawn from the outputs of a finished
     make datasheet
 
 The trim program takes two DIVOUT readings and two width readings, here the
-ones that the trim bench took at tt, and prints the codes (7 and 4 here):
+ones that the trim bench took at tt, and prints the codes (7 and 3 here):
 
-    python3 -m quietpulse.trim --divout 2:32.881e6 13:29.793e6 --width 1:0.819e-9 6:1.156e-9
+    python3 -m quietpulse.trim --divout 2:32.618e6 13:29.605e6 --width 1:0.8268e-9 6:1.1961e-9
