@@ -63,7 +63,9 @@ Pins
    * - PD
      - input
      - High powers the macro down: bias, replica legs and tails off, every
-       block held as with EN low. EN has no effect while PD is high.
+       block held as with EN low. EN has no effect while PD is high. After
+       PD falls, the tails wait for the wake timer (77 to 93 ns) whatever EN
+       does.
    * - POL
      - input
      - Pulse polarity, sampled on the falling edge of SQ, 0.3 to 0.7 ns

@@ -47,17 +47,17 @@ PASS.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| Divide ratio | 127.5 to 128.5 | 128.00 | every corner | 128.00 | schematic, extracted core |
-| Carrier after trim | 3.88 to 4.12 GHz | 4.023 GHz | ss_cold | 3.992 to 4.023 GHz | schematic, extracted core |
-| Pulse width at half envelope after trim | 0.75 to 1.25 ns | 1.100 ns | ss_hot | 0.981 to 1.100 ns | schematic, extracted core |
-| Output, differential peak-to-peak | at least 250 mV | 261 mV | ss_cold_bcs | 261 to 410 mV | schematic, extracted core |
-| Carrier leakage between pulses | at least 30 dB | 99.9 dB | ff_hot | 99.9 to 105.9 dB | schematic, extracted core |
-| Carrier leakage, mismatch samples | at least 30 dB | 59.4 dB | tt sample 4 | 59.4 to 72.7 dB | schematic, extracted core |
-| Start-up to 90% of final amplitude | at most 20 ns | 2.43 ns | ss_hot | 1.57 to 2.43 ns | schematic, extracted core |
+| Divide ratio | 127.5 to 128.5 | 127.99 | ss_hot | 127.99 to 128.00 | schematic, extracted core |
+| Carrier after trim | 3.88 to 4.12 GHz | 4.021 GHz | ss_cold | 3.983 to 4.021 GHz | schematic, extracted core |
+| Pulse width at half envelope after trim | 0.75 to 1.25 ns | 1.099 ns | ss_hot | 0.981 to 1.099 ns | schematic, extracted core |
+| Output, differential peak-to-peak | at least 250 mV | 259 mV | ss_cold_bcs | 259 to 408 mV | schematic, extracted core |
+| Carrier leakage between pulses | at least 30 dB | 100.1 dB | ss_hot | 100.1 to 106.4 dB | schematic, extracted core |
+| Carrier leakage, mismatch samples | at least 30 dB | 55.8 dB | tt sample 1 | 55.8 to 80.2 dB | schematic, extracted core |
+| Start-up to 90% of final amplitude | at most 20 ns | 2.37 ns | ss_hot | 1.58 to 2.37 ns | schematic, extracted core |
 | Supply power | at most 34 mW | 32.0 mW | tt | | schematic, extracted core |
-| Output -10 dB bandwidth (model) | at least 1.0 GHz | 1.341 GHz | ff_hot | 1.341 to 1.443 GHz | model, parameters from block decks |
-| Model against one transistor pulse | at most 10% | 0.8% | tt | | model against the whole macro |
-| Leakage, stretch | at least 40 dB | 99.9 dB | ff_hot | | schematic, extracted core |
+| Output -10 dB bandwidth (model) | at least 1.0 GHz | 1.342 GHz | ff_hot | 1.342 to 1.444 GHz | model, parameters from block decks |
+| Model against one transistor pulse | at most 10% | 0.6% | tt | | model against the whole macro |
+| Leakage, stretch | at least 40 dB | 100.1 dB | ss_hot | | schematic, extracted core |
 | First sidelobe, stretch (model) | at least 20 dB | 18.3 dB, missed | ff_hot | 18.3 to 20.7 dB | model |
 
 The project's own rows, from the same run:
@@ -65,65 +65,65 @@ The project's own rows, from the same run:
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
 | nbias buffer phase margin (bias_loop) | at least 60 degrees | 74.1 degrees | ff_cold | 74.1 to 79.9 degrees |
-| Supply current within 5% of final after EN (vco) | at most 10 ns | 6.94 ns | ff_hot | 5.69 to 6.94 ns |
-| Tank amplitude overshoot after EN (vco) | at most 10% | 1.22% | ff_cold | 1.00 to 1.22% |
-| Carrier phase, POL = 1 against POL = 0 (trim) | 170 to 190 degrees | | | 179.98 to 180.02 degrees |
-| Amplitude step between polarities (trim) | at most 0.5 dB | 0.009 dB | ss_cold_bcs | 0.002 to 0.009 dB |
-| Width step between polarities (trim) | at most 0.05 ns | 0.0045 ns | ss_cold | 0.0007 to 0.0045 ns |
-| Leakage for the emission mask (trim, corners and mismatch) | at least 36 dB | 59.4 dB | tt sample 4 | |
-| Supply current with PD high (mode) | at most 20 uA | 15.5 uA | ss_hot | 2.3 to 15.5 uA |
-| Wake after PD falls with EN low (wake) | at most 120 ns | 90.5 ns | ss_hot | 70.6 to 90.5 ns |
-| First pulse after the wake against the pulse before PD, width (mode) | at most 0.05 ns | 0.0014 ns | ss_cold_bcs | |
-| Same, amplitude (mode) | at most 0.5 dB | 0.026 dB | ff_cold | |
+| Supply current within 5% of final after EN (vco) | at most 10 ns | 6.62 ns | ff_hot | 5.47 to 6.62 ns |
+| Tank amplitude overshoot after EN (vco) | at most 10% | 0.43% | ff_hot | 0.18 to 0.43% |
+| Carrier phase, POL = 1 against POL = 0 (trim) | 170 to 190 degrees | | | 179.98 to 180.00 degrees |
+| Amplitude step between polarities (trim) | at most 0.5 dB | 0.035 dB | ss_hot | 0.002 to 0.035 dB |
+| Width step between polarities (trim) | at most 0.05 ns | 0.0044 ns | ss_cold_bcs | 0.0006 to 0.0044 ns |
+| Leakage for the emission mask (trim, corners and mismatch) | at least 36 dB | 55.8 dB | tt sample 1 | |
+| Supply current with PD high (mode) | at most 20 uA | 14.8 uA | ss_hot | 2.2 to 14.8 uA |
+| Wake after PD falls with EN low (wake) | at most 120 ns | 92.3 ns | ss_cold | 76.7 to 92.3 ns |
+| First pulse after the wake against the pulse before PD, width (mode) | at most 0.05 ns | 0.0018 ns | ss_cold | |
+| Same, amplitude (mode) | at most 0.5 dB | 0.016 dB | ss_cold | |
 | Margin under the indoor mask, PRBS on POL (model) | at least 0 dB | 7.9 dB | ff_hot | 7.9 to 14.1 dB |
-| Same, transistor pulse as a random-polarity train (tt) | at least 0 dB | 10.9 dB | tt | |
+| Same, transistor pulse as a random-polarity train (tt) | at least 0 dB | 11.0 dB | tt | |
 
-The bi-phase rows come from the trim bench's final run, whose POL is high
-only around the second pulse's sampling edge, and the width, output and
-leakage rows above are judged on that POL = 1 pulse. The mode bench sends a
-pulse, raises PD while SQ is low, lets PD fall with EN low and raises EN 120
-ns later, at every corner. The first pulse leaves 32.3 to 36.1 ns after that
-EN rise. The drawn core is 14497 um^2 with 575 fF of wiring capacitance, and
-its picture, doc/vco_core_layout.png, is written by layout/vco_core.py.
+Every transient that carries the tank runs with trapezoidal integration at a
+12 ps step, which reads the tank 0.76% low. The trim's readings share the
+step, so the trimmed carrier is centred all the same, but an untrimmed
+carrier reads that much low (doc/simulation_time.rst). The bi-phase rows come
+from the trim bench's final run, whose POL is high only around the second
+pulse's sampling edge, and the width, output and leakage rows above are
+judged on that POL = 1 pulse. The mode bench sends a pulse, raises PD while
+SQ is low, lowers EN, lets PD fall and raises EN again 10 ns later, inside
+the wake, at every corner. The wake timer starts the tails 77.0 to 92.9 ns
+after PD falls, whatever EN does, and the first pulse leaves 32.7 to 35.5 ns
+after that. The drawn core is 14497 um^2 with 575 fF of wiring capacitance
+and 59 MOS instances in its extraction, and its picture,
+doc/vco_core_layout.png, is written by layout/vco_core.py.
 
 The planted faults are all caught: the div32 clock slip by the divide ratio
-at tt, the quad gate slip by the model's bandwidth at tt (bandwidth_typical),
-the polarity flip-flop clocked on the rising edge of SQ by the phase between
-polarities at tt (0.006 degrees in one trim run at tt on a patched copy), and
-the crossed bank plates by LVS.
+at tt (64.0), the quad gate slip by the model's bandwidth at tt
+(bandwidth_typical), the polarity flip-flop clocked on the rising edge of SQ
+by the phase between polarities at tt, and the crossed bank plates by LVS.
 signoff/pending is empty.
 
-POL's setup and hold, measured outside CI by `make polarity-timing` at tt
-only, are in the datasheet. The crossings of the specification's ranges are
-recorded in doc/crossings.rst.
+The run took 20 min 14 s on the 8-core design machine and 129.0 minutes of
+CPU time (doc/simulation_time.rst). POL's setup and hold, measured outside CI
+by `make polarity-timing` at tt, ss_cold and ff_hot, are in the datasheet.
+The crossings of the specification's ranges and the second power-down order
+(EN high throughout) are recorded in doc/crossings.rst.
 
 ## Known weak spots
 
-- A whole CI run takes 44 min 57 s on the 8-core design machine, with about
-  290 minutes of CPU time, above the 30 minutes and the 150 CPU minutes
-  that CI aims at (Simulation time). Most of it is the trim bench, which runs
-  at six corners and ten mismatch samples, and the mode bench, which carries
-  a 120 ns wake at the tank's 4 ps step at every corner.
+- The trim bench is more than half of CI's CPU time (73 of 129 minutes),
+  because it runs at six corners and ten mismatch samples, and every block
+  drawn later adds its devices to every whole-macro deck.
+- The output's worst corner is the crossing ss_cold_bcs at 259 mV, 3.7%
+  above its row, where the bcs rsil loads are 30% low and the driver gates
+  see only about 0.18 V peak.
 - The first sidelobe (model) is 18.3 to 20.7 dB below the main lobe,
   so the 20 dB stretch row is missed at some corners even with shaped edges.
 - The mask margin at the carrier is set by the main lobe against the
   -41.3 dBm/MHz limit. It rests on a pseudo-random POL. With POL held the
   comb's lines are -40.7 to -36.0 dBm/MHz, over that limit.
-- PD current is highest at ss_hot (15.5 uA against 20 uA). Right after
-  PD the mixer's gates still discharge into their coupling capacitors on the
-  tank, with a time constant of about 7 ns, so an average taken earlier than
-  15 ns after PD would read more.
-- PD falling with EN high starts the tails before the gate lines have
-  recharged. The datasheet forbids it, and it is not simulated.
-- POL's setup and hold were measured at tt only. The polarity bench stopped
-  without figures at ss_cold and ff_hot, because its sweep is not centred on
-  the simulated DIVOUT edge (failure note on the POL timing sweep).
-- The trim, block and model benches have not been rerun at the ff_lowv_hot
-  crossings since the shaped pulse and the power-down. The mode and wake
-  benches have, and hold (doc/crossings.rst).
-- The output's worst corner is the crossing ss_cold_bcs at 261 mV, 5%
-  above its row, where the bcs rsil loads are 30% low and the driver gates
-  see only about 0.18 V peak.
+- PD current is highest at ss_hot (14.8 uA against 20 uA). The mode bench
+  averages it 15 to 25 ns after PD rises, while the mixer's gates still
+  discharge into their coupling capacitors on the tank, and within that
+  window it peaks at 29 uA. After a settled power-down the wake deck reads
+  0.04 to 3.8 uA.
+- The wake release's margin against mismatch (the latch's threshold lies
+  about 70 mV under boost's) is an estimate and was not simulated.
 - The gates' slew-limit bias leg adds about 50 uA with EN low.
 - The leading edge's jitter is not estimated and is set to zero in the
   model.
@@ -134,8 +134,13 @@ recorded in doc/crossings.rst.
   side at tt, so part of the 10 mA tail is spent in them.
 - DIVOUT is high while EN is low or PD is high, because the divider is held
   at the count just after its output rises.
-- The bank's switch block is not mirrored exactly. bank3p has 32 fF and
-  bank3n 36 fF to VSS in the extraction.
+- The bank's buses are not mirrored exactly. bank3p has 36.9 fF and bank3n
+  40.3 fF to VSS in the extraction. The wider bank switch units share no
+  diffusion, so their junctions are larger than before, and the lower half
+  of each unit's strips reaches its strap through Metal1 alone (about 1 ohm,
+  which a capacitance-only extraction does not show).
+- The mismatch record (`make montecarlo`) predates the shaped pulse and the
+  12 ps step.
 
 ## Pins
 
@@ -144,7 +149,7 @@ recorded in doc/crossings.rst.
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
 | IBIAS | input | 50 uA reference current into the macro |
 | EN | input | high runs the macro; low opens every tail switch, holds the divider at the count just after DIVOUT rises (so the first pulse follows a full count after EN) and clears the polarity, with the bias on (idle) |
-| PD | input | high powers the macro down (bias, replica legs and tails off, EN ignored); EN may rise 120 ns after PD falls |
+| PD | input | high powers the macro down (bias, replica legs and tails off, EN ignored); after PD falls the tails wait for the wake timer, 77 to 93 ns, whatever EN does |
 | POL | input | pulse polarity, sampled 0.3 to 0.7 ns before DIVOUT falls for the next pulse; change it on the rising edge of DIVOUT |
 | VTUNE | input | varactor control, 0.6 V |
 | FT3..FT0 | input | carrier trim code, a higher code gives a lower carrier |
@@ -187,11 +192,16 @@ The tests run pytest and then `signoff run` on each configuration in signoff/:
 
     make test
 
-The block benches, the trim bench and the model bench at the three crossings
-of the ranges run outside CI, one after the other, in about two and a half
-hours:
+The block benches, both power-down orders, the trim bench and the model bench
+at the three crossings of the ranges run outside CI, one bench after another
+with its three corners side by side, in about 26 minutes:
 
     make crossings
+
+The second power-down order, EN high while PD rises and falls, runs outside
+CI at the six sign-off corners (the mode bench in CI runs the other order):
+
+    make mode-orders
 
 The trim bench over 30 fixed-seed mismatch samples at tt runs outside CI and
 writes doc/montecarlo.rst from its run folders:
@@ -199,7 +209,8 @@ writes doc/montecarlo.rst from its run folders:
     make montecarlo
 
 POL's setup and hold about the falling edge of DIVOUT are measured outside CI
-at tt, ss_cold and ff_hot, and recorded in the datasheet:
+at tt, ss_cold and ff_hot side by side, in about 22 minutes, and recorded in
+the datasheet:
 
     make polarity-timing
 
