@@ -527,8 +527,13 @@ built yet.
        from deck to deck and runs the power-down and the wake with gear at a
        0.5 ns step (failure note Mode bench state handover). The core is drawn
        with wider fingers, so its extraction has 59 MOS instances instead of
-       228, which took 19 to 25% off every whole-macro deck.
-     - Simulation time, from the fresh-clone CI run.
+       228, which took 19 to 25% off every whole-macro deck. The trim and
+       model benches run their decks one after another, because two
+       simulators a bench run on 8 cores raised every run's CPU time (161
+       against 129 CPU minutes for the same CI run).
+     - Simulation time: a fresh-clone ``.ci/run`` took 20 min 14 s on
+       8 cores and 129.0 minutes of CPU time, both configurations SIGNOFF
+       PASS with every row, corner and sample.
    * - R40
      - PD falling with EN high, or EN rising inside the wake, starts the tails
        before the gate lines have recharged (in the EN-high order run rose
