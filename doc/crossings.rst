@@ -108,10 +108,13 @@ Rise and fall are the envelope's 10 to 90% edges. Between the two
 polarities the amplitude moves by at most 0.014 dB, the width by at most
 0.008 ns, and the carrier phase is 180.0 degrees within 0.07. This bench uses
 a fixed width code and an ideal tank stand-in, so its width is untrimmed. The
-trimmed rows come from the trim bench below. The bench's driver-gate figure
-is not recorded here, because its window (37.3 to 37.8 ns) closes before the
-baseband pulse rises at ss_cold_bcs (38.04 ns) and catches only its first
-0.1 ns at the ff_lowv_hot crossings.
+trimmed rows come from the trim bench below. The bench's driver-gate window
+first ran from 37.3 to 37.8 ns, which closes before the baseband pulse rises
+at ss_cold_bcs (38.04 ns) and catches only its first 0.1 ns at the
+ff_lowv_hot crossings. It now spans the pulse (37 to 40 ns), and a rerun of
+this bench alone at the three crossings gives 175, 189 and 188 mV peak at the
+driver gates (ss_cold_bcs, ff_lowv_hot_bcs, ff_lowv_hot_wcs), with the
+output as above.
 
 Whole macro after trim (trim)
 -----------------------------
@@ -180,10 +183,15 @@ pulse before PD.
 ================  ==========  ==========  ========  ===========  ==========  ==============
 Corner            Order       PD current  Release   First pulse  Width step  Amplitude step
 ================  ==========  ==========  ========  ===========  ==========  ==============
+tt                en-in-wake  6.40 uA     87.7 ns   34.0 ns      0.0011 ns   0.002 dB
 tt                en-high     6.41 uA     87.7 ns   34.0 ns      0.0011 ns   0.002 dB
+ss_cold           en-in-wake  9.07 uA     92.9 ns   35.2 ns      0.0018 ns   0.016 dB
 ss_cold           en-high     9.07 uA     92.9 ns   35.2 ns      0.0018 ns   0.022 dB
+ss_hot            en-in-wake  14.8 uA     89.2 ns   35.5 ns      0.0016 ns   0.003 dB
 ss_hot            en-high     14.8 uA     89.2 ns   35.5 ns      0.0016 ns   0.002 dB
+ff_cold           en-in-wake  2.25 uA     85.6 ns   33.1 ns      0.0013 ns   0.006 dB
 ff_cold           en-high     2.25 uA     85.6 ns   33.1 ns      0.0013 ns   0.009 dB
+ff_hot            en-in-wake  8.26 uA     81.1 ns   32.7 ns      0.0016 ns   0.015 dB
 ff_hot            en-high     8.28 uA     81.1 ns   32.7 ns      0.0015 ns   0.014 dB
 ss_cold_bcs       en-in-wake  4.20 uA     77.0 ns   35.3 ns      0.0015 ns   0.005 dB
 ss_cold_bcs       en-high     4.20 uA     77.0 ns   35.3 ns      0.0015 ns   0.020 dB
@@ -193,8 +201,10 @@ ff_lowv_hot_wcs   en-in-wake  13.6 uA     84.7 ns   34.8 ns      0.0014 ns   0.0
 ff_lowv_hot_wcs   en-high     13.6 uA     84.7 ns   34.8 ns      0.0014 ns   0.057 dB
 ================  ==========  ==========  ========  ===========  ==========  ==============
 
-The en-high row at ss_cold_bcs ran twice, once with the crossings and once
-with the sign-off corners, and gave the same figures. Against the sign-off:
+The en-in-wake rows at the five locked corners come from the mode bench of
+one ``.ci/run`` on a fresh clone. The en-high row at ss_cold_bcs ran twice,
+once with the crossings and once with the sign-off corners, and gave the
+same figures. Against the sign-off:
 
 * PD current meets the project's 20 uA row everywhere, 14.8 uA at ss_hot at
   most. It is the mean over the last 10 ns with PD high, while the current
