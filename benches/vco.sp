@@ -5,11 +5,12 @@ quietpulse VCO start-up from enable
 .include cells/quietpulse.spice
 .options method=trap
 
+* The run ends before the first pulse, so the final amplitude and supply
+* current are taken over 20 to 30 ns.
+
 .control
 set num_threads=1
 save v(xdut.tp) v(xdut.tn) i(l.xdut.xcoil.l1) i(l.xdut.xcoil.l2) i(vsense) v(outp) v(outn) v(xdut.nbias) v(ibias)
-* The run ends before the first pulse, so the final amplitude and supply
-* current are taken over 20 to 30 ns.
 tran 1p 30n 0 12p
 let tank = v(xdut.tp) - v(xdut.tn)
 let itail = i(l.xdut.xcoil.l2) - i(l.xdut.xcoil.l1)
