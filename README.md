@@ -141,6 +141,11 @@ The crossings of the specification's ranges and the second power-down order
   which a capacitance-only extraction does not show).
 - The mismatch record (`make montecarlo`) predates the shaped pulse and the
   12 ps step.
+- The output_block bench's code sweep reads widths 0.06 to 0.08 ns longer
+  than its own envelope width at the same code (1.053 against 0.992 ns at
+  ss_cold_bcs), because it takes the first and last carrier half-cycles over
+  half the peak and adds a fixed 125 ps. No row reads it, and it was not
+  changed.
 
 ## Pins
 
