@@ -533,7 +533,8 @@ built yet.
        against 129 CPU minutes for the same CI run).
      - Simulation time: a fresh-clone ``.ci/run`` took 20 min 14 s on
        8 cores and 129.0 minutes of CPU time, both configurations SIGNOFF
-       PASS with every row, corner and sample.
+       PASS with every row, corner and sample. A second run of the same
+       design took 23 min 25 s and 147.1 minutes on a slower day.
    * - R40
      - PD falling with EN high, or EN rising inside the wake, starts the tails
        before the gate lines have recharged (in the EN-high order run rose

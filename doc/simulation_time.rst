@@ -151,9 +151,17 @@ core, so they stand for its CPU time.
    * - its three faults, wall time
      - 3 min 53 s
 
-On a 2-core machine the same run would need about 65 minutes. The trim bench
-is still more than half of it, and each block that is drawn later adds its
-own configuration and its extracted devices to every whole-macro deck.
+A second ``.ci/run`` of the same design on a fresh clone (commit 11a9bc6,
+which changed only comments and documents) gave the same figures to the
+last digit but took 23 min 25 s and 147.1 minutes of CPU time (8784 s user,
+39 s system). Every bench ran 10 to 27% slower than in the first run, so the
+machine itself varied by that much between the two runs. The budget held in
+both, with 3 minutes to spare in the slower.
+
+On a 2-core machine the run would need 65 to 75 minutes. The trim bench is
+still more than half of it, and each block that is drawn later adds its own
+configuration and its extracted devices to every whole-macro deck, so the
+next drawn block needs its own saving.
 
 Outside CI
 ----------

@@ -99,16 +99,20 @@ by the phase between polarities at tt, and the crossed bank plates by LVS.
 signoff/pending is empty.
 
 The run took 20 min 14 s on the 8-core design machine and 129.0 minutes of
-CPU time (doc/simulation_time.rst). POL's setup and hold, measured outside CI
+CPU time. A second fresh-clone run of the same design gave the same figures
+in 23 min 25 s and 147.1 CPU minutes, the machine being slower that time
+(doc/simulation_time.rst). POL's setup and hold, measured outside CI
 by `make polarity-timing` at tt, ss_cold and ff_hot, are in the datasheet.
 The crossings of the specification's ranges and the second power-down order
 (EN high throughout) are recorded in doc/crossings.rst.
 
 ## Known weak spots
 
-- The trim bench is more than half of CI's CPU time (73 of 129 minutes),
-  because it runs at six corners and ten mismatch samples, and every block
-  drawn later adds its devices to every whole-macro deck.
+- CI's CPU time is 129 to 147 minutes against the 150 that a 2-core machine
+  allows, depending on how fast the machine runs that day. The trim bench is
+  more than half of it, because it runs at six corners and ten mismatch
+  samples, and every block drawn later adds its devices to every
+  whole-macro deck.
 - The output's worst corner is the crossing ss_cold_bcs at 259 mV, 3.7%
   above its row, where the bcs rsil loads are 30% low and the driver gates
   see only about 0.18 V peak.
