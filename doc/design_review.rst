@@ -38,7 +38,7 @@ changed the plan, and no limit of the specification was eased.
      - IBIAS and every reference stay on. EN closes an NMOS switch in series
        with each tail drain (30 mV at full current), so the tails settle
        within about 0.3 ns and the kick survives. Mirrors are long enough for
-       15% tail accuracy. The vco bench runs 50 ns (80 ns since R7) and
+       15% tail accuracy. The vco bench runs 50 ns (80 ns after R7, 30 ns since R38) and
        takes the final amplitude as the mean of the last 10 ns, which must
        move less than 1%.
      - vco.startup_ns at every corner, with the tail current's 90% time
@@ -128,7 +128,9 @@ stands as it was. The kick stays open in signoff/pending.
        at ss_hot. Because of this kick the vco bench runs 80 ns rather than
        50 ns: at 50 ns its final amplitude still moved by 1.27% (ss_cold) and
        1.21% (ff_hot) over the last 10 ns, and the bench gives no figure
-       while it moves by more than 1%.
+       while it moves by more than 1%. With the nbias buffer it now runs
+       30 ns (R38), and the amplitude moves by 0.14% at most over 20 to
+       30 ns.
    * - R8
      - The ten-unit multiplier's ratio moves with supply and process, because
        the unit mirror's drain sits at VDD minus a PMOS gate voltage and the
