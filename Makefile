@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := bias_loop vco_block divider_block output_block wake mode mode_en_high trim model
+BLOCK_BENCHES := bias_loop vco_block divider_block window_block output_block wake mode mode_en_high trim model
 CROSSINGS := ss_cold_bcs,ff_lowv_hot_bcs,ff_lowv_hot_wcs
 
 .PHONY: all requirements layout chain blocks crossings mode-orders montecarlo polarity-timing pytest signoff test datasheet clean
@@ -23,6 +23,7 @@ blocks: requirements layout
 	signoff sim benches/blocks.toml bias_loop --corner tt
 	signoff sim benches/blocks.toml vco_block --corner tt
 	signoff sim benches/blocks.toml divider_block --corner tt
+	signoff sim benches/blocks.toml window_block --corner tt
 	signoff sim benches/blocks.toml output_block --corner tt
 
 # each block's bench, the trim bench and the model bench at the crossings of the

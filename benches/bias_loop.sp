@@ -32,7 +32,9 @@ Xprescaler vdd 0 run tp tn nbias vbclk ck prescaler
 Cck ck 0 10f
 Xformer vdd 0 run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn 0 mixer
-Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
+* the driver's window stays closed; its tail hangs on its own line
+Xdriver vdd 0 run rfp rfn vbdrv nbias win outp outn driver
+Rwin win 0 1k
 Rload outp outn 100
 
 .control

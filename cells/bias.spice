@@ -156,28 +156,40 @@ XLRBC4 lo_boost_copy vss vss rsil w=0.5u l=113u
 XLSN vblo boost lo_boost vss sg13_lv_nmos w=2u l=0.13u
 XLSP vblo boost_bar lo_boost vdd sg13_lv_pmos w=2u l=0.13u
 
-* driver gate reference, a pair replica on a fixed tail drop
+* driver gate reference, a pair replica on a replica of the tail stack
+* The leg stands for the driver at 9.3 mA (pair 4.7 mA a side, switch with
+* its gate at VDD, 290 tail units). Half of its 50 uA comes through an rsil
+* from VDD, so the tail runs lower where the loads are high and the supply
+* low, which is where the pair runs out of headroom (ss_hot and
+* ff_lowv_hot_wcs). With the PMOS alone ff_lowv_hot_wcs was 32 mV short.
 XDM drv_mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u
-XDPD drv_mirror drv_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
-XDPO vbdrv drv_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
-XDR vbdrv vbdrv drv_source vss sg13_lv_nmos w=0.8u l=0.13u
-XDRT drv_source vss vss rsil w=0.5u l=427u
+* low density, for a saturation voltage well under VDD minus vbdrv
+XDPD drv_mirror drv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XDPO vbdrv drv_mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XDPU drv_top pd_on vdd vdd sg13_lv_pmos w=4u l=0.13u
+XDRX drv_top vbdrv vss rsil w=0.5u l=1300u
+XDR vbdrv vbdrv drv_source vss sg13_lv_nmos w=1.8u l=0.13u
+XDRS drv_source vdd drv_stack vss sg13_lv_nmos w=2.7u l=0.13u
+XDRT drv_stack nbias vss vss sg13_lv_nmos w=6.2u l=0.5u
 XDF vbdrv vss cap_cmim w=20u l=20u
 
 * wake copy, eight legs
 XDGN drv_mirror copy_on drv_boost_gate vss sg13_lv_nmos w=1u l=0.13u
 XDGP drv_mirror copy_off drv_boost_gate vdd sg13_lv_pmos w=1u l=0.13u
 XDGU drv_boost_gate copy_on vdd vdd sg13_lv_pmos w=1u l=0.13u
-XDPOC drv_boost drv_boost_gate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
-XDRC drv_boost drv_boost drv_boost_source vss sg13_lv_nmos w=6.4u l=0.13u ng=8
-XDRTC1 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC2 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC3 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC4 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC5 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC6 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC7 drv_boost_source vss vss rsil w=0.5u l=427u
-XDRTC8 drv_boost_source vss vss rsil w=0.5u l=427u
+XDPOC drv_boost drv_boost_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+XDPUC drv_boost_top copy_off vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XDRXC1 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC2 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC3 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC4 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC5 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC6 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC7 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC8 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRC drv_boost drv_boost drv_boost_source vss sg13_lv_nmos w=14.4u l=0.13u ng=8
+XDRSC drv_boost_source vdd drv_boost_stack vss sg13_lv_nmos w=21.6u l=0.13u ng=8
+XDRTC drv_boost_stack nbias vss vss sg13_lv_nmos w=49.6u l=0.5u ng=8
 XDSN vbdrv boost drv_boost vss sg13_lv_nmos w=8u l=0.13u ng=2
 XDSP vbdrv boost_bar drv_boost vdd sg13_lv_pmos w=8u l=0.13u ng=2
 

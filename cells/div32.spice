@@ -1,6 +1,6 @@
-* div32: five static toggle stages and the DIVOUT buffer
+* div32: five static toggle stages, the DIVOUT buffer and the driver's window
 
-.subckt div32 vdd vss en ck sq divout
+.subckt div32 vdd vss en ck sq divout win
 
 * clear
 xclear_n clear en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -140,5 +140,80 @@ xbuffer_2n buffer2 buffer1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
 xbuffer_2p buffer2 buffer1 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4
 xbuffer_3n divout buffer2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 xbuffer_3p divout buffer2 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+
+* window latch
+* win is set by count 4 (q5..q1 = 00100) and reset by count 27 (11011), so
+* it opens five ck edges before the wrap and closes four after it. A ripple
+* down-count only passes through odd counts on its way, so count 4 is never
+* decoded by mistake. Count 27 also shows up briefly inside the 26 to 25 and
+* 24 to 23 ripples, when the window is already closed. The latch is reset
+* dominant and held reset while run is low.
+
+* count taps
+* One minimum inverter per stage net, so that the ripple to sq barely slows.
+xtap_5n code5 q5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtap_5p code5 q5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtap_4n code4 q4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtap_4p code4 q4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtap_3n code3 q_b3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtap_3p code3 q_b3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtap_2n code2 q2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtap_2p code2 q2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtap_1n code1 q1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtap_1p code1 q1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* set decode, every code bit high
+* Every tap drives one NAND and one NOR input of the same size, so the taps
+* keep the ripple's order.
+xset_hn1 set_high_b code5 set_hm1 vss sg13_lv_nmos w=0.3u l=0.13u
+xset_hn2 set_hm1 code4 set_hm2 vss sg13_lv_nmos w=0.3u l=0.13u
+xset_hn3 set_hm2 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xset_hp1 set_high_b code5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xset_hp2 set_high_b code4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xset_hp3 set_high_b code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xset_ln1 set_low_b code2 set_lm1 vss sg13_lv_nmos w=0.3u l=0.13u
+xset_ln2 set_lm1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xset_lp1 set_low_b code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xset_lp2 set_low_b code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xset_n1 set set_high_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xset_n2 set set_low_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xset_p1 set_pm set_high_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xset_p2 set set_low_b set_pm vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* reset decode, every code bit low
+xreset_hn1 reset_high code5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreset_hn2 reset_high code4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreset_hn3 reset_high code3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreset_hp1 reset_hm1 code5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xreset_hp2 reset_hm2 code4 reset_hm1 vdd sg13_lv_pmos w=0.45u l=0.13u
+xreset_hp3 reset_high code3 reset_hm2 vdd sg13_lv_pmos w=0.45u l=0.13u
+xreset_ln1 reset_low code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreset_ln2 reset_low code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreset_lp1 reset_lm1 code2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xreset_lp2 reset_low code1 reset_lm1 vdd sg13_lv_pmos w=0.45u l=0.13u
+
+* keep is low for count 27 or while clear is high
+xkeep_n1 keep reset_high keep_m vss sg13_lv_nmos w=0.3u l=0.13u
+xkeep_n2 keep_m reset_low vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkeep_n3 keep clear vss vss sg13_lv_nmos w=0.15u l=0.13u
+xkeep_p1 keep_pm reset_high vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkeep_p2 keep_pm reset_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkeep_p3 keep clear keep_pm vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* latch, state_b = not ((set or state) and keep)
+xlatch_n1 state_b set latch_m vss sg13_lv_nmos w=0.3u l=0.13u
+xlatch_n2 state_b state latch_m vss sg13_lv_nmos w=0.3u l=0.13u
+xlatch_n3 latch_m keep vss vss sg13_lv_nmos w=0.3u l=0.13u
+xlatch_p1 state_b keep vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlatch_p2 latch_pm set vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlatch_p3 state_b state latch_pm vdd sg13_lv_pmos w=0.6u l=0.13u
+xstate_n state state_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xstate_p state state_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* win buffer, edges under 100 ps into 40 fF at ss_hot
+xwin_1n win_b state vss vss sg13_lv_nmos w=1u l=0.13u
+xwin_1p win_b state vdd vdd sg13_lv_pmos w=2u l=0.13u
+xwin_2n win win_b vss vss sg13_lv_nmos w=3.6u l=0.13u ng=3
+xwin_2p win win_b vdd vdd sg13_lv_pmos w=7.2u l=0.13u ng=6
 
 .ends div32

@@ -5,10 +5,10 @@ Xbias vdd vss ibias en pd tail nbias vblo vbclk vbdrv run bias
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 vss vco_core
 Xcoil tp tn vdd coil
 Xprescaler vdd vss run tp tn nbias vbclk ck prescaler
-Xdivider vdd vss run ck sq divout div32
+Xdivider vdd vss run ck sq divout win div32
 Xformer vdd vss run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn vss mixer
-Xdriver vdd vss run rfp rfn vbdrv nbias outp outn driver
+Xdriver vdd vss run rfp rfn vbdrv nbias win outp outn driver
 Xdecap vdd vss decap
 
 * Estimated wire loads. They stand in for routing until the top level is drawn,
@@ -30,5 +30,6 @@ Xwire_vblo vblo vss cparasitic c=10f
 Xwire_vbclk vbclk vss cparasitic c=10f
 Xwire_vbdrv vbdrv vss cparasitic c=10f
 Xwire_run run vss cparasitic c=20f
+Xwire_win win vss cparasitic c=20f
 
 .ends quietpulse

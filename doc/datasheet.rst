@@ -197,6 +197,30 @@ over the six corners, and by 179.78 to 180.19 degrees, 0.072 dB and 0.018 ns
 over the 10 mismatch samples at tt (trim bench final run with POL changing,
 ``.ci/run`` on a fresh clone, schematic with the extracted core).
 
+Output stage
+------------
+
+The driver is an AC-coupled NMOS pair with 65 ohm loads to VDD, and its tail
+conducts only in a window around each pulse. A latch in div32 opens the
+window five ck edges before the count wraps (about 5.2 ns before SQ rises)
+and closes it four ck edges after (about 4.1 ns after SQ rises), so the tail
+is on for about 9 ns of every 32. A starved inverter ramps the tail switch's
+gate, so the tail current rises and falls over about 1.1 to 1.9 ns with
+smooth edges (output_block bench). The tail's gate has its own line, a
+diode of 30 units at 1.5 mA, so the channel charge at each window edge stays
+off nbias. EN low and PD high close the window and hold the switch off.
+
+Between windows the pair is off and both pins sit at VDD. Inside a window
+the outputs' common mode falls by the step given below, so a balun or antenna
+that sees the pins must reject that step: a 12 mV common-mode residue at its
+output puts the step's lines near 1 GHz at about -83 dBm, against the
+indoor mask's -75.3 dBm/MHz, so a rejection of about 30 dB keeps 6 dB of
+margin there. The part of the output that POL does not flip (the leakage
+and whatever of the step mismatch turns differential) is held at least 6 dB
+under the mask, line by line, at every corner and mismatch sample.
+
+{{OUTPUT_TABLE}}
+
 Power-down
 ----------
 

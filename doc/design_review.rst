@@ -499,8 +499,8 @@ Review of the signed-off bi-phase and power-down macro
 The macro with bi-phase, the shaped pulse and power-down was run again on a
 fresh clone and its sign-off records read. These findings came from that
 review. The fixes were made without dropping a row, corner or sample, and no
-limit was eased. R39 and R43 to R47 concern the strobed driver, which is not
-built yet.
+limit was eased. R39 and R43 to R47 concern the strobed driver and are
+recorded under Review of the strobed driver.
 
 .. list-table::
    :header-rows: 1
@@ -570,6 +570,149 @@ built yet.
        crossings.
      - Crossings (``make crossings``).
 
+Review of the strobed driver
+----------------------------
+
+The driver's tail now conducts only in a window that a latch in div32 opens
+five ck edges before the count wraps and closes four after it. The plan of
+that change went to one independent reader, who had only the specification
+and the changed plan and worked the worst corners by hand without
+simulation. R39 and R43 to R47 are the findings of the earlier review of the
+strobe's first plan; R48 to R56 are this reader's findings on the changed
+plan. Every fix below went into the plan before the cells were drawn, except
+where the row says otherwise. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The output stood 4.4% over its row at ss_cold_bcs and the power 5.8%
+       under its row at tt, with the driver's 10 mA tail on all the time for
+       a pulse of 1 ns in 32.
+     - high
+     - Strobed driver. Swing from the gates (3.5 pF coupling, 168 um pair)
+       and a 290-unit tail, power from the window.
+     - Rows amplitude_margin (trim.out_mvpp at least 300 mV at every
+       corner) and power_strobed (chain.power_mw at most 28 mW at tt).
+   * - R43
+     - A window closing two ck periods after the wrap cuts the pulse's
+       trailing edge at tt and ss.
+     - high
+     - The window closes on count 27, four ck edges after the wrap.
+     - Row window_close (trim.window_close_ns at least 0.5 ns at every
+       corner, for the widest width code).
+   * - R44
+     - The tail's common-mode step turns differential through mismatch, with
+       the same sign every period, so POL does not spread it.
+     - high
+     - The switch gate is driven by a starved inverter, so the tail ramps
+       over 1.1 to 1.9 ns (output block bench). The part of the output that
+       POL does not flip is counted as lines against the indoor mask.
+     - Rows unsigned_lines and unsigned_lines_mismatch
+       (trim.unsigned_margin_db at least 6 dB at every corner and in the 10
+       samples); trim.cm_step_mv in the datasheet.
+   * - R45
+     - A static decode of the ripple counter's wrap glitches.
+     - medium to high
+     - A set-reset latch, set by a decode of count 4 and reset by a decode
+       of count 27, held reset while run is low. An even count never shows
+       as a ripple's transient, and 27 shows only inside ripples while the
+       window is closed.
+     - window_block bench at tt, ss_hot, ss_cold_bcs and ff_hot: ten
+       crossings of each of 0.2, 0.5 and 0.8 VDD for five windows, the
+       bench failing otherwise.
+   * - R46
+     - A larger tail leaves the pair below saturation at ss_hot and 1.08 V.
+     - high
+     - The loads stay at 65 ohm, the swing comes from the gates, and vbdrv
+       comes from a pair replica on a replica of the tail stack. The tail
+       runs in triode at about 0.1 V, because a saturated tail would leave
+       the pair 0.1 V short at ss_hot.
+     - Row pair_headroom (trim.pair_headroom_mv at least 0 at every
+       corner); ff_lowv_hot in Crossings.
+   * - R47
+     - EN low holds a count inside a window that closes after SQ rises, so
+       the driver's tail would start with every other tail.
+     - medium
+     - The latch is held reset while run is low, so the first window opens
+       27 ck edges after run rises. The settling record ends at 27 ns and
+       fails if the outputs' common mode moves by more than 10 mV in it.
+     - vco bench (enable_settle, enable_overshoot); window_block bench's
+       first window after each EN rise.
+   * - R48
+     - With the window set on count 3 and a starved ramp of 1 ns, the tail
+       reaches 90% only 1.85 ns before the envelope at ss_cold_bcs. An RC
+       ramp misses by more than 1 ns.
+     - high
+     - Set on count 4, a starved inverter, and a follower that lifts the
+       switch gate to the edge of conduction.
+     - Row window_open (trim.window_open_ns at least 2 ns at every corner).
+   * - R49
+     - A tail line of 10 units at 0.5 mA peaks about 38 mV high at each
+       window edge and is still 6 to 10% high when the pulse starts, and a
+       90% opening point cannot see it.
+     - medium
+     - The line is a 30-unit diode at 1.5 mA. The opening row takes the
+       common mode as settled within a tenth of its step of its value at the
+       envelope's start, and trim.window_settle_ns gives the lead to a 2%
+       band. That band is not reached before the envelope, because the
+       triode tail follows the baseband's common mode at the pair's gates
+       (failure note Driver common mode follows the pulse).
+     - trim.vbtail_window_mv and trim.nbias_window_mv; row window_open.
+   * - R50
+     - The leakage gap ends 3 ns before the pulse, where the tail is only
+       partly on, so a leaking mixer reads several dB better than it is.
+     - medium
+     - trim.leakage_db is the worse of the gap's reading and the reading
+       with the tail settled, up to 1 ns before the envelope
+       (trim.leakage_gap_db, trim.leakage_on_db).
+     - Rows leakage, leakage_mismatch, leakage_mask and
+       leakage_mask_mismatch.
+   * - R51
+     - The settling record ends about 0.5 ns before the first window at a
+       fast carrier.
+     - medium
+     - The vco deck ends at 27 ns and fails if the common mode moves.
+     - vco bench at every corner.
+   * - R52
+     - 12 mA from current alone leaves the pair 0 to 0.07 V over saturation
+       at ss_hot; 73 ohm loads would cost 48 mV.
+     - medium
+     - As R46.
+     - Row pair_headroom.
+   * - R53
+     - The output's common mode now steps by about 0.3 V every 32 ns, which
+       the balun or antenna must reject.
+     - medium
+     - The datasheet states the step and the rejection it needs.
+     - trim.cm_step_mv; datasheet, Output stage.
+   * - R54
+     - The closing row's width increase to code 7 comes from a fit at 1.2 V
+       and 27 C, about 20% short at ss_hot.
+     - medium
+     - The fitted increase is scaled by the measured over the fitted width
+       at the chosen code.
+     - Row window_close; pytest cases of the width increase.
+   * - R55
+     - Moving the driver's tail off nbias changes the nbias buffer's load,
+       so its stability record is out of date.
+     - high
+     - The bias_loop bench runs with the new driver.
+     - Row nbias_loop at every corner.
+   * - R56
+     - PD clamps nbias but not the tail line, and a starving device on
+       nbias leaves the switch on if PD comes inside a window.
+     - low
+     - en low pulls the switch gate down through a device off nbias, and
+       turns the line's mirror off.
+     - Row pd_current (mode bench) at every corner.
+
 Runs that cover the findings
 ----------------------------
 
@@ -578,7 +721,7 @@ A figure named bench.figure under "Covered by" is printed by that bench in
 the locked limits and at the crossing ss_cold_bcs, every bench on the
 extracted VCO core, and the trim bench also at 10 mismatch samples at tt. A
 row name (nbias_loop, enable_settle, enable_overshoot, the bi-phase, mask,
-power-down and wake rows) is a row of that configuration. ``signoff run signoff/vco_core.toml`` checks the drawn core
+power-down, wake and strobed-driver rows) is a row of that configuration. ``signoff run signoff/vco_core.toml`` checks the drawn core
 (DRC, LVS, extraction) and trims the extracted core with its coil, bias and
 tank loads at the five corners. The block benches output_block, vco_block and
 divider_block are in benches/blocks.toml and run outside CI, by ``make

@@ -70,9 +70,11 @@ at its corner, through the same models, header and cells that sign-off uses.
        them.
    * - fc, A, width, rise, fall, L
      - The same blocks at the corner with the chosen codes, SQ rising at 10
-       and 42 ns. The second pulse gives the width, edges and top, and the
-       15 ns before it the leakage, by the same measurements as the trim
-       bench.
+       and 42 ns and div32's window as a source about each edge (5.2 ns
+       before to 4.1 ns after, as the window_block bench finds at tt). The
+       second pulse gives the width, edges and top. The leakage is taken
+       with the driver off, over 15 ns that end 1 ns before the second
+       pulse's window starts to open, which the outputs' common mode shows.
    * - recorded envelope for the mask
      - The last 32 ns of the same run (below).
    * - trailing-edge jitter
@@ -167,8 +169,8 @@ first). That period is resampled, taken as periodic, turned into its analytic
 signal and brought down by the measured carrier, which gives the complex
 envelope on the model's 40 GS/s grid. The analytic signal rolls off between
 fc + 14 and fc + 18 GHz with a raised cosine, far above the mask. The mean of
-the envelope over the 15 ns gap before the pulse is the leakage phasor, which
-is taken off, and the leakage goes back in as the line a = A 10^(-L/20) in
+the envelope over the same gap with the driver off is the leakage phasor,
+which is taken off, and the leakage goes back in as the line a = A 10^(-L/20) in
 phase with the pulse. The recorded envelope then carries the PRBS9 polarity.
 The printed figures are psd_prbs_peak_dbm_mhz and the margins above.
 

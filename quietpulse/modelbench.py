@@ -37,11 +37,19 @@ CODE_READ = 2e-9
 WIDTH_PERIOD = 12e-9
 FIRST_EDGE = 10e-9
 WIDTH_SWEEP_CODE = 8
+# div32's window about SQ's rise at tt, as the window_block bench finds it
+WINDOW_LEAD = 5.2e-9
+WINDOW_LAG = 4.1e-9
 
-# pulses at the corner, a full 32 ns apart
+# pulses at the corner, a full 32 ns apart; the record ends once the second
+# pulse's window has closed
 CORNER_EDGES = (10e-9, 42e-9)
-CORNER_STOP = 48e-9
+CORNER_STOP = 50e-9
 CARRIER_SPAN = (14e-9, 40e-9)
+# The leakage gap ends this long before the window starts to open, clear of
+# the envelope filter's ringing.
+LEAKAGE_GAP = 15e-9
+LEAKAGE_GUARD = 1e-9
 
 NOISE_BAND = (1e3, 100e9)
 
@@ -83,16 +91,38 @@ def square_source(edges, vdd, high=16e-9):
     return f"VSQ sq_source 0 pwl({' '.join(points)})"
 
 
+def window_source(edges, vdd, lead=WINDOW_LEAD, lag=WINDOW_LAG):
+    """div32's window as a source: high from lead before each SQ rise to lag after it.
+
+    Windows that would overlap are merged, as they would be in a sweep of
+    closely spaced pulses.
+    """
+    spans = []
+    for edge in sorted(edges):
+        start, stop = max(edge - lead, EDGE), edge + lag
+        if spans and start <= spans[-1][1] + EDGE:
+            spans[-1][1] = stop
+        else:
+            spans.append([start, stop])
+    if not spans:
+        return "VWIN win_source 0 0"
+    points = ["0 0"]
+    for start, stop in spans:
+        points.append(f"{start:.6g} 0 {start + EDGE:.6g} {vdd:g} {stop:.6g} {vdd:g} {stop + EDGE:.6g} 0")
+    return f"VWIN win_source 0 pwl({' '.join(points)})"
+
+
 def pulse_path_deck(header, netlist, name, vdd, carrier_schedule, width_schedule, edges, stop,
                     high=16e-9, saves="tank out"):
     """Bias, core, coil, prescaler, pulse former, mixer and driver as the top level connects them.
 
-    div32 is left out: SQ comes from a copy of its output inverter, and its clock
-    input is a copy of its first inverter.
+    div32 is left out: SQ comes from a copy of its output inverter, its clock
+    input is a copy of its first inverter, and its window is a source.
     """
     vectors = {"tank": ("v(tp) v(tn)", "let tank = v(tp) - v(tn)"),
-               "out": ("v(outp) v(outn)", "let out = v(outp) - v(outn)")}
-    save = " ".join(vectors[item][0] for item in saves.split())
+               "out": ("v(outp) v(outn)", "let out = v(outp) - v(outn)"),
+               "cm": ("v(outp) v(outn)", "let cm = (v(outp) + v(outn)) / 2")}
+    save = " ".join(dict.fromkeys(" ".join(vectors[item][0] for item in saves.split()).split()))
     lets = "\n".join(vectors[item][1] for item in saves.split())
     return f"""quietpulse model testbench, {name}
 {header}
@@ -118,6 +148,11 @@ Rsq sq_source sq_drive 1k
 xsq_n sq sq_drive 0 0 sg13_lv_nmos w=0.6u l=0.13u
 xsq_p sq sq_drive vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
+* div32's window
+{window_source(edges, vdd)}
+Rwin win_source win 1k
+Xwire_win win 0 cparasitic c=20f
+
 * blocks
 Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Xcore tp tn tail vtune ft0 ft1 ft2 ft3 0 vco_core
@@ -125,7 +160,7 @@ Xcoil tp tn vdd coil
 Xprescaler vdd 0 run tp tn nbias vbclk ck prescaler
 Xformer vdd 0 run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 Xmixer tp tn vblo bbp bbn rfp rfn 0 mixer
-Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
+Xdriver vdd 0 run rfp rfn vbdrv nbias win outp outn driver
 Xdecap vdd 0 decap
 
 * div32's clock input
@@ -178,9 +213,10 @@ def noise_deck(header, netlist, name, vdd, width_code, hold=None):
 
     Without hold, a DC sweep of the first ramp finds the point where its inverter
     switches. With hold, the ramp sits there and .noise gives the current noise
-    of its pull-down, through a noiseless current-to-voltage sensor. The driver is
-    the other large load on nbias. The prescaler's tails are left out, which
-    leaves nbias a little less capacitance and so a little more noise.
+    of its pull-down, through a noiseless current-to-voltage sensor. The driver
+    hangs on nbias through its tail line's mirror, with its window closed. The
+    prescaler's tails are left out, which leaves nbias a little less
+    capacitance and so a little more noise.
     """
     ramp = f"Vhold xformer.ramp1 0 {hold if hold is not None else 0:.6g}"
     if hold is None:
@@ -214,7 +250,8 @@ Rpol pol 0 1k
 Xbias vdd 0 ibias en 0 tail nbias vblo vbclk vbdrv run bias
 Vtail tail 0 0.35
 Xformer vdd 0 run sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
-Xdriver vdd 0 run rfp rfn vbdrv nbias outp outn driver
+Xdriver vdd 0 run rfp rfn vbdrv nbias win outp outn driver
+Rwin win 0 1k
 Rrfp rfp 0 100
 Rrfn rfn 0 100
 Rload outp outn 100
@@ -331,23 +368,51 @@ def top_level(grid, env, region):
     return float(values.mean())
 
 
+def leakage_gap(windows, driver_window, start_of_record):
+    """(start, stop) of the gap before a window in which the driver is off.
+
+    It ends LEAKAGE_GUARD before the window starts to open and must start after
+    the window before it has closed.
+    """
+    stop = driver_window.opening - LEAKAGE_GUARD
+    start = stop - LEAKAGE_GAP
+    if start < start_of_record:
+        raise MeasureError(f"record starts after the leakage gap from {start:.3g} s")
+    for earlier in windows:
+        if earlier.opening < driver_window.opening and (earlier.closed is None or earlier.closed > start):
+            raise MeasureError(f"the window at {earlier.opening:.3g} s is still open in the leakage gap "
+                               f"from {start:.3g} s")
+    return start, stop
+
+
 def pulse_parameters(table, vdd):
-    """Carrier, width, edges, top and gap leakage of the last pulse at the corner."""
-    time, tank, out = table["time"], column(table, "tank"), column(table, "out")
+    """Carrier, width, edges, top and leakage of the last pulse at the corner.
+
+    The leakage is the carrier between pulses while the driver is off, so it is
+    taken over the gap before the pulse's window, which the outputs' common
+    mode shows.
+    """
+    time, tank, out, common_mode = table["time"], column(table, "tank"), column(table, "out"), column(table, "cm")
     carrier = measure.carrier_frequency(time, tank, *CARRIER_SPAN)
     pulse = measure.pulse_figures(time, out, carrier)
     grid, env = measure.envelope(time, out, carrier)
     region = measure.last_pulse(grid, env, after=CORNER_EDGES[-1] - 1e-9)
+
+    windows = measure.common_mode_windows(time, common_mode, carrier)
+    gap = leakage_gap(windows, measure.window_around(windows, region), time[0])
+    _, gap_env = measure.window(grid, env, *gap)
+    leakage_db = 20.0 * np.log10(0.5 * pulse["peak_to_peak"] / max(gap_env.max(), 1e-12))
+
     top = top_level(grid, env, region)
-    base = 0.5 * pulse["peak_to_peak"] * 10 ** (-pulse["leakage_db"] / 20)
+    base = 0.5 * pulse["peak_to_peak"] * 10 ** (-leakage_db / 20)
     rise, fall = edges(grid, env, region, top, base)
     return {"carrier_hz": carrier, "amplitude_v": top, "width_s": pulse["width"], "rise_s": rise,
-            "fall_s": fall, "leakage_db": pulse["leakage_db"], "out_mvpp": 1e3 * pulse["peak_to_peak"],
-            "region": region}
+            "fall_s": fall, "leakage_db": float(leakage_db), "out_mvpp": 1e3 * pulse["peak_to_peak"],
+            "region": region, "gap": gap}
 
 
-def recorded_slot(table, carrier, region, gap=15e-9, guard=3e-9):
-    """The record's last period as a complex envelope, less the leakage carrier before its pulse.
+def recorded_slot(table, carrier, gap):
+    """The record's last period as a complex envelope, less the leakage carrier in the gap before its pulse.
 
     The corner deck's two pulses are a period apart and the record ends as long
     after the second SQ edge as the period starts after the first, so the slot
@@ -357,7 +422,7 @@ def recorded_slot(table, carrier, region, gap=15e-9, guard=3e-9):
     period = model.DIVIDE_RATIO / carrier
     start = time[-1] - period
     slot, envelope, step = model.recorded_envelope(time, out, carrier, start)
-    quiet = (start + slot >= region[0] - guard - gap) & (start + slot <= region[0] - guard)
+    quiet = (start + slot >= gap[0]) & (start + slot <= gap[1])
     if np.count_nonzero(quiet) < 2:
         raise MeasureError("no gap before the corner pulse inside its slot")
     return envelope - envelope[quiet].mean(), step
@@ -374,9 +439,9 @@ def mask_figures(prefix, centres, level_dbm):
     return figures
 
 
-def corner_mask(table, carrier, leakage_v, region):
+def corner_mask(table, carrier, leakage_v, gap):
     """Peak density and mask margins of a PRBS9 train of the corner's recorded pulse."""
-    envelope, step = recorded_slot(table, carrier, region)
+    envelope, step = recorded_slot(table, carrier, gap)
     train = model.recorded_train(carrier, envelope, step, leakage_v, model.prbs9())
     centres, level = model.bands(*model.real_output(train))
     return {"psd_prbs_peak_dbm_mhz": float(level.max()), **mask_figures("mask_margin", centres, level)}
@@ -436,7 +501,8 @@ def run(environment, root):
 
     # the pulse at the corner with the chosen codes, and at tt the whole macro
     decks = [("corner_pulse", pulse_path_deck(header, netlist, "corner_pulse", vdd, [(0.0, ft_code)],
-                                              [(0.0, wt_code)], list(CORNER_EDGES), CORNER_STOP))]
+                                              [(0.0, wt_code)], list(CORNER_EDGES), CORNER_STOP,
+                                              saves="tank out cm"))]
     macro = f"macro_ft{ft_code}_wt{wt_code}"
     if corner == "tt":
         decks.append((macro, macro_deck(header, netlist, root, ft_code, wt_code, MACRO_STOP, macro)))
@@ -472,7 +538,7 @@ def run(environment, root):
     figures["power_dbm"] = result.total_dbm
 
     # the corner's own pulse as a PRBS9 train against the indoor mask, with the leakage line
-    figures.update(corner_mask(tables[0], parameters.carrier_hz, parameters.leakage_v, pulse["region"]))
+    figures.update(corner_mask(tables[0], parameters.carrier_hz, parameters.leakage_v, pulse["gap"]))
 
     # one transistor pulse of the whole macro
     if corner == "tt":

@@ -93,8 +93,9 @@ Rpol pol_source pol 1k
 * blocks; the VCO tail is a resistor and the tank sits at VDD
 Xbias vdd 0 ibias en pd tail nbias vblo vbclk vbdrv run bias
 Rpair vdd tail 70
-Xdivider vdd 0 run ck sq divout div32
+Xdivider vdd 0 run ck sq divout win div32
 Cdivout divout 0 2p
+Xwire_win win 0 cparasitic c=20f
 Xformer vdd 0 run sq pol wt wt wt nbias bbp bbn pulse_former
 Xmixer vdd vdd vblo bbp bbn rfp rfn 0 mixer
 Rrf rfp rfn 100

@@ -19,6 +19,9 @@ SUPPLY_SPAN = 1e-9
 SUPPLY_TOLERANCE = 0.05
 FINAL_SPAN = 10e-9
 POWERDOWN_SPAN = 10e-9
+# the driver's tail is off until its first window, so the outputs' common mode holds still
+QUIET_FROM = 5e-9
+QUIET_COMMON_MODE = 10e-3
 
 
 def run_dir():
@@ -37,6 +40,7 @@ def supply_volts():
 
 def vco_figures(table):
     time, tank, tail = table["time"], column(table, "tank"), column(table, "itail")
+    common_mode_moves(time, column(table, "cm"))
     startup, final, drift = measure.startup_time(time, tank, 0.0)
 
     # tail current averaged over whole carrier cycles
@@ -79,6 +83,22 @@ def vco_figures(table):
         "itail_ma": final_tail * 1e3,
         "tail90_ns": reached[0] * 1e9,
     }
+
+
+def common_mode_moves(time, common_mode):
+    """Refuse a settling record in which the driver's window opened.
+
+    The settling figures are taken while every tail but the driver's runs, and a
+    window inside the record would put the driver's tail current into them.
+    """
+    later = time > QUIET_FROM
+    if np.count_nonzero(later) < 2 or not np.all(np.isfinite(common_mode)):
+        raise MeasureError("common mode after 5 ns is missing or not finite")
+    swing = common_mode[later].max() - common_mode[later].min()
+    if swing > QUIET_COMMON_MODE:
+        raise MeasureError(f"outputs' common mode moves by {1e3 * swing:.1f} mV after "
+                           f"{1e9 * QUIET_FROM:g} ns: a driver window opened inside the settling record")
+    return swing
 
 
 def pulse_spans(time, out, guard_before=1e-9, guard_after=3e-9):

@@ -12,8 +12,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, trim
+from . import measure, model, trim
 from .measure import MeasureError
+from .model import ModelError
 from .trim import TrimError
 from .waveform import WaveformError, column, read_table
 
@@ -21,17 +22,37 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 READINGS = ((2, 1), (13, 6))  # (carrier code, width code) of each reading
 # DIVOUT falls about 17 ns after EN and again one period later, 52.2 ns after
-# EN at code 13 at tt and about 54 ns on slow capacitors, and the final run
-# must hold two whole pulses. A reading stops at its second fall: 40 ns after
-# EN DIVOUT is high between its two falls at every code and corner.
+# EN at code 13 at tt and about 54 ns on slow capacitors. A reading stops at
+# its second fall: 40 ns after EN DIVOUT is high between its two falls at every
+# code and corner. The final run holds two whole pulses, and the second
+# pulse's window closes inside it at slow corners too.
 READING_STOP = 57e-9
 DIVOUT_HIGH = 40e-9
-FINAL_STOP = 72e-9
+FINAL_STOP = 75e-9
 # Trapezoidal integration reads the tank low by about (2 pi f h)^2 / 12, 0.76%
 # at 12 ps. The readings and the final run share the step, so the trim takes it
 # out, as it would take out any common scale of the carrier.
 TANK_STEP = 12e-12
 CARRIER_SPAN = 8e-9
+
+# the final run's own columns: (name, vectors saved, expression)
+# The pair devices are PSP instances inside the kit's subcircuit, and their
+# operating-point values are saved by the instance's flattened name.
+PAIR = ("xpp", "xpn")
+FINAL_VECTORS = (
+    ("cm", "", "(v(outp) + v(outn)) / 2"),
+    ("nbias", "v(xdut.nbias)", "v(xdut.nbias)"),
+    ("vbtail", "v(xdut.xdriver.vbtail)", "v(xdut.xdriver.vbtail)"),
+) + tuple((f"{device}_{quantity}", f"@n.xdut.xdriver.{device}.nsg13_lv_nmos[{quantity}]",
+           f"@n.xdut.xdriver.{device}.nsg13_lv_nmos[{quantity}]")
+          for device in PAIR for quantity in ("vds", "vdss", "ids"))
+
+# the unsigned part starts this long before the first window
+UNSIGNED_LEAD = 6e-9
+LEAKAGE_GUARD = 1e-9
+SETTLED_BAND = 0.1
+FINE_BAND = 0.02
+PHASE_SPAN = 6e-9
 
 
 class BenchError(RuntimeError):
@@ -47,7 +68,10 @@ def trim_header(header):
     return text
 
 
-def deck(header, netlist, root, ft, wt, stop, name, polarity=0, until=""):
+def deck(header, netlist, root, ft, wt, stop, name, polarity=0, until="", vectors=()):
+    saves = " ".join(saved for _, saved, _ in vectors if saved)
+    lets = "".join(f"\nlet {column} = {expression}" for column, _, expression in vectors)
+    columns = "".join(f" {column}" for column, _, _ in vectors)
     return f"""quietpulse trim testbench, {name}
 {header}
 .include {netlist}
@@ -59,14 +83,14 @@ def deck(header, netlist, root, ft, wt, stop, name, polarity=0, until=""):
 
 .control
 set num_threads=1
-save v(xdut.tp) v(xdut.tn) v(divout) v(outp) v(outn)
+save v(xdut.tp) v(xdut.tn) v(divout) v(outp) v(outn){" " + saves if saves else ""}
 {until}
 tran 1p {stop:.3g} 0 {TANK_STEP:.3g}
 let tank = v(xdut.tp) - v(xdut.tn)
-let out = v(outp) - v(outn)
+let out = v(outp) - v(outn){lets}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt tank out divout
+wrdata {name}.txt tank out divout{columns}
 .endc
 .end
 """
@@ -141,7 +165,8 @@ def run(environment, root):
     figures["ft_residual_pct"] = 100 * (trim.carrier_at(fit, ft_code) / trim.CARRIER_TARGET_HZ - 1)
 
     name = f"final_ft{ft_code}_wt{wt_code}"
-    table = simulate(folder, name, deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name, polarity=1))
+    table = simulate(folder, name, deck(header, netlist, root, ft_code, wt_code, FINAL_STOP, name, polarity=1,
+                                        vectors=FINAL_VECTORS))
     time, tank, out = table["time"], column(table, "tank"), column(table, "out")
     carrier = measure.carrier_frequency(time, tank, 20e-9, time[-1])
     pulse = measure.pulse_figures(time, out, carrier)
@@ -166,6 +191,95 @@ def run(environment, root):
     figures["first_carrier_ghz"] = first_carrier / 1e9
     figures["last_pulse_ns"] = pulse["start"] * 1e9
     figures["last_carrier_ghz"] = last_carrier / 1e9
+
+    figures.update(window_figures(table, carrier, width_increase(width_readings, wt_code, pulse["width"]),
+                                  pulse["peak_to_peak"]))
+    figures["leakage_gap_db"] = figures["leakage_db"]
+    figures["leakage_db"] = min(figures["leakage_gap_db"], figures["leakage_on_db"])
+    return figures
+
+
+def table_columns(table, *names):
+    try:
+        return [table["time"]] + [column(table, name) for name in names]
+    except (KeyError, WaveformError) as error:
+        raise MeasureError(f"final run: {error}") from None
+
+
+def width_increase(width_readings, code, measured):
+    """How much wider the widest width code is than the chosen one.
+
+    The trim program's fit is made at 1.2 V and 27 C, so its step is scaled by
+    the measured width over the fitted width at the chosen code.
+    """
+    offset, slope = trim.width_fit(width_readings)
+    fitted = offset + slope * code
+    if not fitted > 0 or not measured > 0:
+        raise MeasureError(f"width {measured:.3g} s against a fitted {fitted:.3g} s at code {code}")
+    return max(0.0, slope * (trim.WIDTH_CODES - 1 - code) * measured / fitted)
+
+
+def unsigned_margin(frequency, power):
+    """Least margin of lines under the indoor mask, each line whole in its 1 MHz band: (dB, hertz)."""
+    spacing = frequency[1] - frequency[0]
+    keep = (frequency >= model.INDOOR_MASK[0][0] - spacing) & (frequency <= model.INDOOR_MASK[-1][1] + spacing)
+    centres, level = model.bands(frequency[keep], power[keep])
+    worst = model.worst_margin(model.mask_margins(centres, level))
+    return worst.margin_db, worst.frequency_hz
+
+
+def window_figures(table, carrier, width_increase, peak_to_peak):
+    """Figures of the driver's window on the final run, which the outputs' common mode shows.
+
+    The clearance, step and headroom are of the last pulse's window. The bias
+    lines and the tank's phase are taken across the last window with PHASE_SPAN
+    of record after it, at FINAL_STOP the first one, and the figure says where
+    that window opened.
+    """
+    time, tank, out, common_mode, nbias, vbtail = table_columns(table, "tank", "out", "cm", "nbias", "vbtail")
+    pair = [table_columns(table, f"{device}_vds", f"{device}_vdss", f"{device}_ids")[1:] for device in PAIR]
+    windows = measure.common_mode_windows(time, common_mode, carrier)
+    grid, env = measure.envelope(time, out, carrier)
+    region = measure.last_pulse(grid, env, after=time[0])
+    last = measure.window_around(windows, region)
+
+    # clearance of the settled tail around the last pulse, for the widest width code
+    rise, fall = measure.envelope_edges(grid, env, region)
+    # The tail's current follows the baseband's common mode at the pair's gates
+    # for a few ns, so the rows take it as settled within a tenth of its step;
+    # the lead to a 2% band is printed beside them.
+    smooth = measure.smoothed(time, common_mode, 1.0 / carrier)
+    settled = measure.settled_span(*smooth, last, rise, fall, SETTLED_BAND)
+    lead, lag = measure.window_clearance(settled, rise, fall, width_increase)
+    figures = {"window_open_ns": lead * 1e9, "window_close_ns": lag * 1e9, "cm_step_mv": last.step * 1e3}
+    fine = measure.settled_span(*smooth, last, rise, fall, FINE_BAND)
+    figures["window_settle_ns"] = (rise - fine[0]) * 1e9
+
+    # carrier leaking while the tail is on, up to 1 ns before the envelope
+    figures["leakage_on_db"] = measure.leakage_between(grid, env, peak_to_peak, settled[0], rise - LEAKAGE_GUARD)
+
+    # what does not flip with POL, as lines against the mask
+    period = trim.DIVIDE_RATIO / carrier
+    span_end = time[-1] - period
+    if windows[0].closed is None or windows[0].closed > span_end:
+        raise MeasureError(f"the first window is still open at {span_end:.3g} s, where the unsigned part is held")
+    frequency, power = measure.unsigned_lines(time, out, period, windows[0].opening - UNSIGNED_LEAD, span_end)
+    margin, where = unsigned_margin(frequency, power)
+    figures["unsigned_margin_db"] = margin
+    figures["unsigned_margin_ghz"] = where / 1e9
+
+    # bias lines and tank across the last window that closes PHASE_SPAN before the record ends
+    room = [candidate for candidate in windows
+            if candidate.closed is not None and candidate.closed + PHASE_SPAN <= time[-1]]
+    if not room:
+        raise MeasureError(f"no window closes {PHASE_SPAN:.3g} s before the record ends")
+    figures["nbias_window_mv"] = 1e3 * measure.line_deviation(time, nbias, room[-1])
+    figures["vbtail_window_mv"] = 1e3 * measure.line_deviation(time, vbtail, room[-1])
+    figures["phase_window_deg"] = measure.phase_step(time, tank, room[-1].opening, room[-1].closed, PHASE_SPAN)
+    figures["phase_window_ns"] = room[-1].opening * 1e9
+
+    # pair headroom while the last pulse is above half its peak
+    figures["pair_headroom_mv"] = 1e3 * measure.pair_headroom(time, *region, *pair)
     return figures
 
 
@@ -186,7 +300,7 @@ def bench_main(bench, run, extra_errors=()):
 
 
 def main():
-    return bench_main("trim", run)
+    return bench_main("trim", run, extra_errors=(ModelError,))
 
 
 if __name__ == "__main__":

@@ -29,3 +29,11 @@ def growing_tank(final=0.9, tau=0.5e-9, delay=2e-9, frequency=4e9, stop=50e-9):
 def divided(time, carrier, ratio, vdd=1.2, phase=0.3):
     cycles = carrier * time + phase
     return np.where((cycles / ratio) % 1.0 < 0.5, vdd, 0.0)
+
+
+def strobed_common_mode(time, windows, vdd=1.2, step=0.4, ramp=1.5e-9):
+    """Outputs' common mode with linear ramps: down from each (fall, rise) pair's fall, back up from its rise."""
+    on = np.zeros_like(time)
+    for fall, rise in windows:
+        on += np.clip((time - fall) / ramp, 0.0, 1.0) - np.clip((time - rise) / ramp, 0.0, 1.0)
+    return vdd - step * on

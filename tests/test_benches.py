@@ -33,6 +33,20 @@ def test_deck_sets_codes_by_parameter_only():
     assert changed == [(".param ft=2 wt=1 polarity=0", ".param ft=13 wt=6 polarity=0")]
 
 
+def test_final_deck_adds_only_its_own_vectors():
+    reading = trimbench.deck("* header", "/run/cells.spice", "/project", 7, 4, 75e-9, "final")
+    final = trimbench.deck("* header", "/run/cells.spice", "/project", 7, 4, 75e-9, "final",
+                           vectors=trimbench.FINAL_VECTORS)
+    netlist = [line for line in reading.splitlines() if not line.startswith(("save", "let", "wrdata"))]
+    assert netlist == [line for line in final.splitlines() if not line.startswith(("save", "let", "wrdata"))]
+    assert "@n.xdut.xdriver.xpp.nsg13_lv_nmos[vdss]" in final
+    assert "let cm = (v(outp) + v(outn)) / 2" in final
+    written = next(line for line in final.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert written[:3] == ["tank", "out", "divout"]
+    assert written[3:] == [name for name, _, _ in trimbench.FINAL_VECTORS]
+    assert "tran 1p 7.5e-08 " in final
+
+
 def test_final_deck_changes_polarity_by_parameter_only():
     reading = trimbench.deck("* header", "/run/cells.spice", "/project", 7, 4, 72e-9, "final")
     final = trimbench.deck("* header", "/run/cells.spice", "/project", 7, 4, 72e-9, "final", polarity=1)
@@ -69,7 +83,7 @@ def test_vco_figures():
     itail = 0.010 * np.clip(time / 0.4e-9, 0, 1)
     isupply = 0.02 * (1 + 0.5 * np.exp(-time / 2e-9))
     table = {"time": time, "tank": tank, "itail": itail, "isupply": isupply,
-             "out": np.zeros_like(time), "nbias": np.full_like(time, 0.472),
+             "out": np.zeros_like(time), "cm": np.full_like(time, 1.2), "nbias": np.full_like(time, 0.472),
              "reference": np.full_like(time, 0.470)}
     figures = post.vco_figures(table)
     assert figures["startup_ns"] == pytest.approx(2 + 0.5 * np.log(9), abs=0.03)
@@ -88,9 +102,44 @@ def test_vco_figures_overshoot():
     time, tank = growing_tank(tau=0.5e-9, delay=2e-9)
     tank = tank * (1 + 0.25 * np.exp(-((time - 6e-9) / 2e-9) ** 2))
     table = {"time": time, "tank": tank, "itail": np.full_like(time, 0.01),
-             "isupply": np.full_like(time, 0.02), "out": np.zeros_like(time),
+             "isupply": np.full_like(time, 0.02), "out": np.zeros_like(time), "cm": np.full_like(time, 1.2),
              "nbias": np.full_like(time, 0.47), "reference": np.full_like(time, 0.47)}
     assert post.vco_figures(table)["overshoot_pct"] == pytest.approx(25.0, abs=1.0)
+
+
+def settling_table(common_mode):
+    time, tank = growing_tank(tau=0.5e-9, delay=2e-9, stop=28e-9)
+    return {"time": time, "tank": tank, "itail": np.full_like(time, 0.01), "isupply": np.full_like(time, 0.02),
+            "out": np.zeros_like(time), "cm": common_mode(time), "nbias": np.full_like(time, 0.47),
+            "reference": np.full_like(time, 0.47)}
+
+
+def test_vco_figures_allow_a_common_mode_that_moves_before_5_ns():
+    # EN's own step, and 8 mV of ripple after it
+    table = settling_table(lambda time: np.where(time < 4e-9, 1.1, 1.2) + 0.004 * np.sin(2 * np.pi * 8e9 * time))
+    assert post.common_mode_moves(table["time"], table["cm"]) == pytest.approx(0.008, abs=1e-4)
+    assert post.vco_figures(table)["startup_ns"] == pytest.approx(2 + 0.5 * np.log(9), abs=0.03)
+
+
+@pytest.mark.parametrize("common_mode", [
+    lambda time: np.where(time > 25e-9, 0.8, 1.2),
+    lambda time: np.where(time > 6e-9, 1.2, 1.188),
+    lambda time: 1.2 - 0.006 * np.sign(np.sin(2 * np.pi * 0.2e9 * time)),
+], ids=["window opens", "small step up", "wander"])
+def test_vco_figures_refuse_a_window_in_the_record(common_mode):
+    with pytest.raises(MeasureError):
+        post.vco_figures(settling_table(common_mode))
+
+
+def test_vco_figures_need_the_common_mode():
+    table = settling_table(lambda time: np.full_like(time, 1.2))
+    garbled = table["cm"].copy()
+    garbled[-3] = np.nan
+    with pytest.raises(MeasureError):
+        post.vco_figures({**table, "cm": garbled})
+    del table["cm"]
+    with pytest.raises(WaveformError):
+        post.vco_figures(table)
 
 
 def test_post_without_table_fails(tmp_path, monkeypatch, capsys):

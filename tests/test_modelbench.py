@@ -6,7 +6,7 @@ from quietpulse.measure import MeasureError
 from quietpulse.model import ModelError
 from quietpulse.montecarlo import RecordError
 
-from signals import STEP, burst_train, trapezoid
+from signals import STEP, burst_train, strobed_common_mode, trapezoid
 
 
 def test_code_sources_set_each_bit():
@@ -114,15 +114,47 @@ def test_edges_above_a_leakage_base():
     assert fall == pytest.approx(100e-12, abs=2e-12)
 
 
+# the driver's windows in the corner deck, ramps starting 3.5 ns before and 4 ns after each SQ edge
+CORNER_WINDOWS = tuple((edge - 3.5e-9, edge + 4e-9) for edge in modelbench.CORNER_EDGES)
+
+
+def corner_train(leakage_db=40.0, on_leakage_db=None, windows=CORNER_WINDOWS):
+    """The corner deck's two pulses, with leakage_db of carrier while the driver is off and on_leakage_db while on."""
+    time, out = burst_train(width=1.0e-9, starts=modelbench.CORNER_EDGES, stop=modelbench.CORNER_STOP)
+    common_mode = strobed_common_mode(time, windows)
+    on = (1.2 - common_mode) / 0.4
+    on_leakage_db = leakage_db if on_leakage_db is None else on_leakage_db
+    leakage = 10 ** (-leakage_db / 20) * (1 - on) + 10 ** (-on_leakage_db / 20) * on
+    out = out + 0.2 * leakage * np.sin(2 * np.pi * 4.0e9 * time)
+    return {"time": time, "out": out, "cm": common_mode, "tank": np.sin(2 * np.pi * 4.0e9 * time)}
+
+
 def test_pulse_parameters_of_a_known_train():
-    time, out = burst_train(width=1.0e-9, starts=modelbench.CORNER_EDGES, leakage=10 ** (-40 / 20),
-                            stop=modelbench.CORNER_STOP)
-    table = {"time": time, "out": out, "tank": np.sin(2 * np.pi * 4.0e9 * time)}
-    figures = modelbench.pulse_parameters(table, 1.2)
+    figures = modelbench.pulse_parameters(corner_train(), 1.2)
     assert figures["carrier_hz"] == pytest.approx(4.0e9, rel=1e-4)
     assert figures["width_s"] == pytest.approx(1.0e-9, abs=10e-12)
     assert figures["amplitude_v"] == pytest.approx(0.2, rel=0.02)
     assert figures["leakage_db"] == pytest.approx(40.0, abs=1.0)
+    # 15 ns ending 1 ns before the second window starts to open (38.65 ns)
+    assert figures["gap"] == pytest.approx((22.65e-9, 37.65e-9), abs=5e-12)
+
+
+@pytest.mark.parametrize("off, on", [(50.0, 30.0), (35.0, 55.0)])
+def test_leakage_is_taken_with_the_driver_off(off, on):
+    assert modelbench.pulse_parameters(corner_train(off, on), 1.2)["leakage_db"] == pytest.approx(off, abs=1.0)
+
+
+def test_pulse_parameters_without_a_window_fail():
+    table = corner_train()
+    table["cm"] = np.where(table["time"] > 0.1e-9, 0.8, 1.2)
+    with pytest.raises(MeasureError):
+        modelbench.pulse_parameters(table, 1.2)
+
+
+def test_leakage_gap_must_follow_the_window_before():
+    # the first window closes at 24 ns, inside the gap from 22.65 ns
+    with pytest.raises(MeasureError):
+        modelbench.pulse_parameters(corner_train(windows=((6.5e-9, 22.5e-9), CORNER_WINDOWS[1])), 1.2)
 
 
 # mask margins of a recorded pulse
@@ -131,16 +163,10 @@ def test_pulse_parameters_of_a_known_train():
 RANDOM_PEAK_DBM = 10 * np.log10(2 * (0.2 * 1.0e-9 / 2) ** 2 / (32e-9 * 100) * 1e6 / 1e-3)
 
 
-def corner_train(leakage_db=40.0):
-    time, out = burst_train(width=1.0e-9, starts=modelbench.CORNER_EDGES, leakage=10 ** (-leakage_db / 20),
-                            stop=modelbench.CORNER_STOP)
-    return {"time": time, "out": out, "tank": np.sin(2 * np.pi * 4.0e9 * time)}
-
-
 def test_recorded_slot_leaves_out_the_leakage():
     table = corner_train()
     pulse = modelbench.pulse_parameters(table, 1.2)
-    envelope, step = modelbench.recorded_slot(table, 4.0e9, pulse["region"])
+    envelope, step = modelbench.recorded_slot(table, 4.0e9, pulse["gap"])
     assert len(envelope) * step == pytest.approx(32e-9, rel=1e-9)
     # the analytic envelope ripples where the pulse's sidelobes reach 0 Hz, but keeps its
     # energy: A^2 times the integral of the trapezoid squared, W - edge / 3
@@ -154,15 +180,15 @@ def test_recorded_slot_needs_a_whole_period_and_its_gap():
     pulse = modelbench.pulse_parameters(table, 1.2)
     short = {name: values[table["time"] > 20e-9] for name, values in table.items()}
     with pytest.raises(ModelError):
-        modelbench.recorded_slot(short, 4.0e9, pulse["region"])
+        modelbench.recorded_slot(short, 4.0e9, pulse["gap"])
     with pytest.raises(MeasureError):
-        modelbench.recorded_slot(table, 4.0e9, (pulse["region"][0] - 28e-9, pulse["region"][1] - 28e-9))
+        modelbench.recorded_slot(table, 4.0e9, (pulse["gap"][0] - 25e-9, pulse["gap"][1] - 25e-9))
 
 
 def test_corner_mask_of_a_known_train():
     table = corner_train(leakage_db=80.0)
     pulse = modelbench.pulse_parameters(table, 1.2)
-    figures = modelbench.corner_mask(table, 4.0e9, 0.2 * 10 ** (-80 / 20), pulse["region"])
+    figures = modelbench.corner_mask(table, 4.0e9, 0.2 * 10 ** (-80 / 20), pulse["gap"])
     assert figures["psd_prbs_peak_dbm_mhz"] == pytest.approx(RANDOM_PEAK_DBM, abs=0.2)
     assert figures["mask_margin_3100_10600_db"] == pytest.approx(-41.3 - RANDOM_PEAK_DBM, abs=0.2)
     worst = min(value for name, value in figures.items() if name.endswith("_db") and name != "mask_margin_db")
@@ -174,7 +200,7 @@ def test_leakage_line_sets_the_margin_when_high():
     # 10 dB below the pulse peak the leakage line, 0.02 V peak, is -20 dBm at the carrier
     table = corner_train()
     pulse = modelbench.pulse_parameters(table, 1.2)
-    figures = modelbench.corner_mask(table, 4.0e9, 0.02, pulse["region"])
+    figures = modelbench.corner_mask(table, 4.0e9, 0.02, pulse["gap"])
     assert figures["mask_margin_db"] == pytest.approx(-41.3 - 10 * np.log10(0.02 ** 2 / 200 / 1e-3), abs=0.05)
     assert figures["mask_margin_ghz"] == pytest.approx(4.0, abs=0.001)
 

@@ -56,11 +56,12 @@ rtn tn_source tn 70
 
 * blocks
 xpre vdd_pre_in 0 en tp tn nbias vbclk ck prescaler
-xdiv vdd_div_in 0 en ck sq divout div32
+xdiv vdd_div_in 0 en ck sq divout win div32
 
 * loads
 cdivout divout 0 2p
 xsq_load sq 0 cparasitic c=20f
+xwin_load win 0 cparasitic c=20f
 
 * divider start-up kick
 * The simulator's devices make no noise, so a symmetric CML divider can sit

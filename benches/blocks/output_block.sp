@@ -5,7 +5,7 @@ output block: pulse former, mixer and driver into 100 ohm
 .param bit1={floor(wt/2)-2*floor(wt/4)}
 .param bit2={floor(wt/4)}
 .param carrier=4e9 tank_peak=0.45
-.param enable_at_start=0
+.param enable_at_start=0 window_at_start=0 pulse_on=1
 
 * quad gate bias, one threshold above a copy of the baseband high level
 .subckt ref_vblo vdd vss nbias out
@@ -18,13 +18,17 @@ xrt top copy vss rsil w=0.5u l=284u
 xrb copy vss vss rsil w=0.5u l=113u
 .ends ref_vblo
 
-* driver gate bias, a pair replica on a fixed tail drop
+* driver gate bias, a pair replica on a replica of the tail stack
 .subckt ref_vbdrv vdd vss nbias out
 xmir mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u
-xpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
-xpo out mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
-xrep out out source vss sg13_lv_nmos w=0.8u l=0.13u
-xrt source vss vss rsil w=0.5u l=427u
+xpd mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpo out mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpu top vss vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrx top out vss rsil w=0.5u l=1300u
+xrep out out source vss sg13_lv_nmos w=1.8u l=0.13u
+xrs source vdd stack vss sg13_lv_nmos w=2.7u l=0.13u
+xrt stack nbias vss vss sg13_lv_nmos w=6.2u l=0.5u
+xf out vss cap_cmim w=20u l=20u
 .ends ref_vbdrv
 
 * supply and bias
@@ -34,13 +38,25 @@ ibias vdd nbias 50u
 rbias vdd nbias 1meg
 xdiode nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u
 
+* the bias cell's 2 mA shunt diode, so that nbias has its low impedance
+* Its current comes from ground to keep it out of the supply figure.
+ishunt 0 nbias 2m
+xshunt nbias nbias 0 0 sg13_lv_nmos w=160u l=0.5u ng=40
+
 * logic inputs through 1k
-vsq sqsource 0 pulse(0 {vdd} 5n 50p 50p 15.95n 32n)
+vsq sqsource 0 pulse(0 {vdd*pulse_on} 5n 50p 50p 15.95n 32n)
 rsq sqsource sq 1k
 ven ensource 0 pwl(0 {vdd*enable_at_start} 1n {vdd*enable_at_start} 1.05n {vdd})
 ren ensource en 1k
 vpol polsource 0 pwl(0 0 69.1n 0 69.15n {vdd})
 rpol polsource pol 1k
+
+* window at its tightest over the corners
+* From the second SQ edge on, it opens 5.0 ns before each SQ source edge,
+* 5.5 ns ahead of the envelope's 10% point at tt, and closes 3.2 ns after it,
+* 1.3 ns after the envelope ends at tt.
+vwin winsource 0 pulse({vdd*window_at_start} {vdd} 32n 50p 50p 8.15n 32n)
+rwin winsource win 1k
 vw0 w0source 0 {vdd*bit0}
 rw0 w0source wt0 1k
 vw1 w1source 0 {vdd*bit1}
@@ -61,7 +77,7 @@ xvbdrv vdd 0 nbias vbdrv ref_vbdrv
 * chain under test
 xpulse vdd 0 en sq pol wt0 wt1 wt2 nbias bbp bbn pulse_former
 xmix tp tn vblo bbp bbn rfp rfn 0 mixer
-xdrv vdd 0 en rfp rfn vbdrv nbias outp outn driver
+xdrv vdd 0 en rfp rfn vbdrv nbias win outp outn driver
 
 * wire estimates and load
 xwbp bbp 0 cparasitic c=10f
@@ -77,13 +93,17 @@ rload outp outn 100
 .control
 set num_threads=1
 save v(outp) v(outn) v(bbp) v(bbn) v(vblo) v(vbdrv) v(xdrv.gatep) v(xdrv.gaten) i(vsup) v(vdd) v(xpulse.sqb) v(xpulse.delayn) v(xpulse.topp) v(xpulse.topm)
+save v(nbias) v(win) v(xdrv.vbtail) v(xdrv.switch_gate) v(xdrv.common)
+save @n.xdrv.xpp.nsg13_lv_nmos[vds] @n.xdrv.xpp.nsg13_lv_nmos[vdss]
+save @n.xdrv.xpn.nsg13_lv_nmos[vds] @n.xdrv.xpn.nsg13_lv_nmos[vdss]
 
 * four pulses at code wt, enable rising at 1 ns
+* The first pulse goes out with the tail off, and the gap figure takes in
+* the opening of the second window.
 * pol rises 0.1 ns after the third pulse starts, so that pulse (near 69 ns)
 * must still go out on bbp and the fourth (near 101 ns) on bbn. The two
-* polarities are compared on the last two pulses, because nbias here comes
-* from a bare diode and still moves the chain's delay by about 25 ps between
-* 37 and 69 ns.
+* polarities are compared on the last two pulses, which sit in identical
+* windows long after enable.
 tran 1p 104n 0 12p
 
 let diff = v(outp)-v(outn)
@@ -190,11 +210,94 @@ print width_ns rise_ns fall_ns
 print width_inverted_ns rise_inverted_ns fall_inverted_ns
 print amplitude_step_db width_step_ns phase_step_deg
 
+* window around the third pulse
+* The output common mode is the tail current's image. It must lie within 2%
+* of its step, against its value at the envelope's 10% point, from 2 ns
+* before that point until 0.5 ns after the envelope ends. With a pulse the
+* baseband's common mode reaches the pair through the coupling capacitors,
+* so the same window is run again with SQ held low and judged at the same
+* times.
+set envelope_start = "$&rise_low_0"
+set envelope_end = "$&fall_low_0"
+setplot tran1
+let env_start = $envelope_start
+let env_end = $envelope_end
+let lead_from = env_start-2e-9
+let hold_to = env_end+0.5e-9
+let common_mode = (v(outp)+v(outn))/2
+meas tran cm_off avg common_mode from=50n to=63n
+meas tran cm_on find common_mode at=$&env_start
+let cm_step = cm_off-cm_on
+let cm_error = abs(common_mode-cm_on)
+meas tran pulse_lead_error max cm_error from=$&lead_from to=$&env_start
+meas tran pulse_hold_error max cm_error from=$&env_end to=$&hold_to
+let room_p = @n.xdrv.xpp.nsg13_lv_nmos[vds]-@n.xdrv.xpp.nsg13_lv_nmos[vdss]
+let room_n = @n.xdrv.xpn.nsg13_lv_nmos[vds]-@n.xdrv.xpn.nsg13_lv_nmos[vdss]
+meas tran room_p_min min room_p from=$&env_start to=$&env_end
+meas tran room_n_min min room_n from=$&env_start to=$&env_end
+meas tran common_source max v(xdrv.common) from=$&env_start to=$&env_end
+meas tran nbias_max max v(nbias) from=60n to=80n
+meas tran nbias_min min v(nbias) from=60n to=80n
+let cm_step_mv = cm_step*1e3
+let pulse_lead_pct = pulse_lead_error/cm_step*100
+let pulse_hold_pct = pulse_hold_error/cm_step*100
+let headroom_mv = min(room_p_min,room_n_min)*1e3
+let common_source_v = common_source
+let nbias_window_mv = (nbias_max-nbias_min)*1e3
+print cm_step_mv pulse_lead_pct pulse_hold_pct headroom_mv common_source_v
+print nbias_window_mv
+
+* the same window without a pulse
+alterparam pulse_on=0
+reset
+tran 1p 80n 0 12p
+let env_start = $envelope_start
+let env_end = $envelope_end
+let lead_from = env_start-2e-9
+let hold_to = env_end+0.5e-9
+let common_mode = (v(outp)+v(outn))/2
+meas tran window_supply avg v(vdd) from=50n to=60n
+let win_mid = window_supply/2
+meas tran win_open when v(win)=win_mid rise=1 from=60n to=70n
+meas tran win_close when v(win)=win_mid fall=1 from=60n to=80n
+meas tran tail_off avg common_mode from=50n to=63n
+meas tran tail_on find common_mode at=$&env_start
+let tail_step = tail_off-tail_on
+let tail_10 = tail_off-0.1*tail_step
+let tail_90 = tail_off-0.9*tail_step
+meas tran on_10 when common_mode=tail_10 fall=1 from=$&win_open
+meas tran on_90 when common_mode=tail_90 fall=1 from=$&win_open
+meas tran off_90 when common_mode=tail_90 rise=1 from=$&win_close
+meas tran off_10 when common_mode=tail_10 rise=1 from=$&win_close
+let tail_error = abs(common_mode-tail_on)
+let tail_band = 0.02*tail_step
+meas tran settled when tail_error=tail_band cross=last from=$&win_open to=$&env_start
+meas tran departed when tail_error=tail_band rise=1 from=$&env_end
+meas tran lead_error max tail_error from=$&lead_from to=$&env_start
+meas tran hold_error max tail_error from=$&env_end to=$&hold_to
+meas tran vbtail_rest avg v(xdrv.vbtail) from=50n to=63n
+meas tran vbtail_start find v(xdrv.vbtail) at=$&env_start
+let vbtail_error = abs(v(xdrv.vbtail)-vbtail_rest)
+meas tran vbtail_kick max vbtail_error from=60n to=80n
+let ramp_on_ns = (on_90-on_10)*1e9
+let ramp_off_ns = (off_10-off_90)*1e9
+let open_ns = (settled-win_open)*1e9
+let settle_lead_ns = (env_start-settled)*1e9
+let hold_ns = (departed-env_end)*1e9
+let lead_error_pct = lead_error/tail_step*100
+let hold_error_pct = hold_error/tail_step*100
+let vbtail_kick_mv = vbtail_kick*1e3
+let vbtail_start_pct = abs(vbtail_start-vbtail_rest)/vbtail_rest*100
+print ramp_on_ns ramp_off_ns open_ns settle_lead_ns hold_ns
+print lead_error_pct hold_error_pct vbtail_kick_mv vbtail_start_pct
+alterparam pulse_on=1
+
 * width at codes 0, 4 and 7, enabled from the start so that nbias has settled
 * The chain (sqb rising to delayn falling) and the gate output are printed
 * beside the output, to tell the drift of the chain from that of the gates
 * and of the envelope.
 alterparam enable_at_start=1
+alterparam window_at_start=1
 foreach code 0 4 7
   alterparam wt=$code
   reset
