@@ -165,20 +165,26 @@ XLSP vblo boost_bar lo_boost vdd sg13_lv_pmos w=2u l=0.13u
 XDM drv_mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u
 * low density, for a saturation voltage well under VDD minus vbdrv
 XDPD drv_mirror drv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XDPO vbdrv drv_mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XDPU drv_top pd_on vdd vdd sg13_lv_pmos w=4u l=0.13u
-XDRX drv_top vbdrv vss rsil w=0.5u l=1300u
-XDR vbdrv vbdrv drv_source vss sg13_lv_nmos w=1.8u l=0.13u
-XDRS drv_source vdd drv_stack vss sg13_lv_nmos w=2.7u l=0.13u
-XDRT drv_stack nbias vss vss sg13_lv_nmos w=6.2u l=0.5u
+* two legs' worth, 100 uA, because the line carries the pair's 7 pF of
+* coupling capacitors and one leg settled them 60 ns after the wake copy let go
+XDPO vbdrv drv_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XDPU drv_top pd_on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XDRX1 drv_top vbdrv vss rsil w=0.5u l=1300u
+XDRX2 drv_top vbdrv vss rsil w=0.5u l=1300u
+XDR vbdrv vbdrv drv_source vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+XDRS drv_source vdd drv_stack vss sg13_lv_nmos w=5.4u l=0.13u ng=2
+XDRT drv_stack nbias vss vss sg13_lv_nmos w=12.4u l=0.5u ng=2
 XDF vbdrv vss cap_cmim w=20u l=20u
 
-* wake copy, eight legs
+* wake copy, twenty-four single legs
+* The pair's gates hang on vbdrv through 3.5 pF coupling capacitors, so the
+* copy must charge about 7 pF. Eight legs left vbdrv 5% low when boost ended
+* and 168 ns to settle at ss_hot (wake deck).
 XDGN drv_mirror copy_on drv_boost_gate vss sg13_lv_nmos w=1u l=0.13u
 XDGP drv_mirror copy_off drv_boost_gate vdd sg13_lv_pmos w=1u l=0.13u
 XDGU drv_boost_gate copy_on vdd vdd sg13_lv_pmos w=1u l=0.13u
-XDPOC drv_boost drv_boost_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
-XDPUC drv_boost_top copy_off vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XDPOC drv_boost drv_boost_gate vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48
+XDPUC drv_boost_top copy_off vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24
 XDRXC1 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
 XDRXC2 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
 XDRXC3 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
@@ -187,11 +193,27 @@ XDRXC5 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
 XDRXC6 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
 XDRXC7 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
 XDRXC8 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
-XDRC drv_boost drv_boost drv_boost_source vss sg13_lv_nmos w=14.4u l=0.13u ng=8
-XDRSC drv_boost_source vdd drv_boost_stack vss sg13_lv_nmos w=21.6u l=0.13u ng=8
-XDRTC drv_boost_stack nbias vss vss sg13_lv_nmos w=49.6u l=0.5u ng=8
-XDSN vbdrv boost drv_boost vss sg13_lv_nmos w=8u l=0.13u ng=2
-XDSP vbdrv boost_bar drv_boost vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XDRXC9 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC10 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC11 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC12 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC13 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC14 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC15 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC16 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC17 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC18 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC19 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC20 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC21 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC22 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC23 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRXC24 drv_boost_top drv_boost vss rsil w=0.5u l=1300u
+XDRC drv_boost drv_boost drv_boost_source vss sg13_lv_nmos w=43.2u l=0.13u ng=24
+XDRSC drv_boost_source vdd drv_boost_stack vss sg13_lv_nmos w=64.8u l=0.13u ng=24
+XDRTC drv_boost_stack nbias vss vss sg13_lv_nmos w=148.8u l=0.5u ng=24
+XDSN vbdrv boost drv_boost vss sg13_lv_nmos w=24u l=0.13u ng=6
+XDSP vbdrv boost_bar drv_boost vdd sg13_lv_pmos w=24u l=0.13u ng=6
 
 * prescaler clock-pair reference
 XCM clk_mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1

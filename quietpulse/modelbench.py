@@ -388,9 +388,12 @@ def leakage_gap(windows, driver_window, start_of_record):
 def pulse_parameters(table, vdd):
     """Carrier, width, edges, top and leakage of the last pulse at the corner.
 
-    The leakage is the carrier between pulses while the driver is off, so it is
-    taken over the gap before the pulse's window, which the outputs' common
-    mode shows.
+    The carrier leaks with the driver off between windows and with the driver
+    on inside them, and the polarity spreads neither. The off part is taken
+    over the gap before the pulse's window and the on part from where the
+    window has opened to LEAKAGE_GUARD before the pulse, both found from the
+    outputs' common mode. The leakage line is their mean over a period, each
+    weighed by its share of the period.
     """
     time, tank, out, common_mode = table["time"], column(table, "tank"), column(table, "out"), column(table, "cm")
     carrier = measure.carrier_frequency(time, tank, *CARRIER_SPAN)
@@ -399,15 +402,26 @@ def pulse_parameters(table, vdd):
     region = measure.last_pulse(grid, env, after=CORNER_EDGES[-1] - 1e-9)
 
     windows = measure.common_mode_windows(time, common_mode, carrier)
-    gap = leakage_gap(windows, measure.window_around(windows, region), time[0])
+    driver_window = measure.window_around(windows, region)
+    gap = leakage_gap(windows, driver_window, time[0])
     _, gap_env = measure.window(grid, env, *gap)
-    leakage_db = 20.0 * np.log10(0.5 * pulse["peak_to_peak"] / max(gap_env.max(), 1e-12))
+    on_start, on_stop = driver_window.open, region[0] - LEAKAGE_GUARD
+    if not on_stop - on_start >= LEAKAGE_GUARD:
+        raise MeasureError(f"the window opens at {on_start:.3g} s, too close to the pulse at {region[0]:.3g} s")
+    _, on_env = measure.window(grid, env, on_start, on_stop)
+    period = model.DIVIDE_RATIO / carrier
+    on_span = driver_window.closing - driver_window.opening
+    off_v, on_v = max(gap_env.max(), 1e-12), max(on_env.max(), 1e-12)
+    line_v = (off_v * (period - on_span) + on_v * on_span) / period
+    peak = 0.5 * pulse["peak_to_peak"]
+    leakage_db = 20.0 * np.log10(peak / line_v)
 
     top = top_level(grid, env, region)
-    base = 0.5 * pulse["peak_to_peak"] * 10 ** (-leakage_db / 20)
-    rise, fall = edges(grid, env, region, top, base)
+    rise, fall = edges(grid, env, region, top, on_v)
     return {"carrier_hz": carrier, "amplitude_v": top, "width_s": pulse["width"], "rise_s": rise,
             "fall_s": fall, "leakage_db": float(leakage_db), "out_mvpp": 1e3 * pulse["peak_to_peak"],
+            "leakage_off_db": float(20.0 * np.log10(peak / off_v)),
+            "leakage_on_db": float(20.0 * np.log10(peak / on_v)), "window_ns": on_span * 1e9,
             "region": region, "gap": gap}
 
 
@@ -521,6 +535,8 @@ def run(environment, root):
     figures["rise_ps"] = parameters.rise_s * 1e12
     figures["fall_ps"] = parameters.fall_s * 1e12
     figures["leakage_db"] = parameters.leakage_db
+    for name in ("leakage_off_db", "leakage_on_db", "window_ns"):
+        figures[name] = pulse[name]
     figures["ramp_switch_v"] = switching_point
     figures["ramp_current_ua"] = current * 1e6
     figures["lead_jitter_fs"] = parameters.lead_jitter_s * 1e15

@@ -139,9 +139,23 @@ def test_pulse_parameters_of_a_known_train():
     assert figures["gap"] == pytest.approx((22.65e-9, 37.65e-9), abs=5e-12)
 
 
-@pytest.mark.parametrize("off, on", [(50.0, 30.0), (35.0, 55.0)])
-def test_leakage_is_taken_with_the_driver_off(off, on):
-    assert modelbench.pulse_parameters(corner_train(off, on), 1.2)["leakage_db"] == pytest.approx(off, abs=1.0)
+def test_leakage_line_weighs_the_window():
+    # 50 dB off and 30 dB on; the window is 7.5 ns of the 32 ns period between its 10% points
+    figures = modelbench.pulse_parameters(corner_train(50.0, 30.0), 1.2)
+    line = (10 ** (-50 / 20) * 24.5 + 10 ** (-30 / 20) * 7.5) / 32.0
+    assert figures["leakage_db"] == pytest.approx(-20 * np.log10(line), abs=0.5)
+    assert figures["leakage_off_db"] == pytest.approx(50.0, abs=1.0)
+    assert figures["leakage_on_db"] == pytest.approx(30.0, abs=1.0)
+    assert figures["window_ns"] == pytest.approx(7.5, abs=0.05)
+
+
+def test_leakage_line_errs_high_when_the_window_is_quieter():
+    # 35 dB off and 55 dB on: the on reading starts on the window's ramp, so it reads louder than 55 dB
+    figures = modelbench.pulse_parameters(corner_train(35.0, 55.0), 1.2)
+    line = (10 ** (-35 / 20) * 24.5 + 10 ** (-55 / 20) * 7.5) / 32.0
+    assert figures["leakage_off_db"] == pytest.approx(35.0, abs=1.0)
+    assert 35.0 < figures["leakage_on_db"] < 55.0
+    assert figures["leakage_db"] <= -20 * np.log10(line) + 0.1
 
 
 def test_pulse_parameters_without_a_window_fail():
