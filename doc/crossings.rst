@@ -32,6 +32,47 @@ untrimmed carrier below (the VCO and model tables' codes) is not comparable
 with one read at another step. ss_cold_bcs is also a corner of
 signoff/quietpulse.toml, so CI holds every row there.
 
+Strobed driver
+--------------
+
+Every bench below was run again at the three crossings once the driver was
+strobed (``make crossings`` on the design of commit 06e6bae, beside a CI
+run, so its run times are not comparable). The tables in the later sections
+record the design before the strobe, except where this section replaces
+them.
+
+================  ===========  =========  ==========  =========  ========  ========
+Corner            Output       CM step    Headroom    Ramp on    Ramp off  Leakage
+================  ===========  =========  ==========  =========  ========  ========
+ss_cold_bcs       314 mVpp     189 mV     374 mV      1.63 ns    1.79 ns   129.3 dB
+ff_lowv_hot_bcs   362 mVpp     315 mV     119 mV      1.40 ns    1.76 ns   116.5 dB
+ff_lowv_hot_wcs   371 mVpp     376 mV     34 mV       1.41 ns    1.72 ns   118.6 dB
+================  ===========  =========  ==========  =========  ========  ========
+
+These come from the output_block bench (code 4, tank stand-in, a window
+source 5.0 ns before each SQ edge). Headroom is the conducting pair device's
+drain-source voltage over its saturation voltage at the pulse peak, and the
+ramps are the tail's 10 to 90% times, read on the outputs' common mode. The
+headroom is least at ff_lowv_hot_wcs, where the loads are highest and the
+supply lowest, and it stays positive (R46).
+
+The window_block bench (div32 alone, a 1 GHz clock through 200 ohm, EN
+dropped inside the fourth window and raised again) gives exactly ten
+crossings of each of 0.2, 0.5 and 0.8 VDD for its five windows at every
+crossing (window_ok = 1). The window is high for 9.49 ns at ss_cold_bcs and
+9.26 ns at the ff_lowv_hot crossings, opens 27 ck edges after each EN rise
+(27.4 and 27.1 ns), and closes 0.55 and 0.34 ns after EN falls.
+
+{{CROSS_TRIM}}
+
+The bias_loop bench with the strobed driver keeps 79.1, 78.9 and 80.7
+degrees of phase margin (ss_cold_bcs, ff_lowv_hot_bcs, ff_lowv_hot_wcs). The
+wake deck settles in 90.7, 69.8 and 84.0 ns, inside the 120 ns row. The mode
+bench (EN rising inside the wake) gives 4.9, 9.3 and 14.8 uA with PD high,
+releases the tails 77.0, 70.0 and 84.7 ns after PD falls, and the first
+pulse after the wake differs from the pulse before PD by 0.0017 ns and
+0.077 dB at most.
+
 Bias (bias_loop)
 ----------------
 

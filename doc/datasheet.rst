@@ -119,10 +119,13 @@ Enable timing
 -------------
 
 IBIAS and the references stay on while EN is low. When EN rises, the VCO
-reaches 90% of its final amplitude in 1.58 to 2.37 ns, and the supply current
-is within 5% of its final value 5.47 to 6.62 ns after EN, with a tank
-amplitude overshoot of at most 0.43% (vco bench). The final values are taken
-from 20 to 30 ns after EN, before the first pulse. The divider counts a full
+reaches 90% of its final amplitude in 1.75 to 2.55 ns, and the supply current
+is within 5% of its final value 6.25 to 7.82 ns after EN, with a tank
+amplitude overshoot of at most 0.46% (vco bench). The final values are
+taken from 17 to 27 ns after EN, before the driver's first window opens
+(about 28 ns after EN), because from then on the supply current pulses at
+the pulse rate. The driver's tail line starts with EN and is settled well
+before that window. The divider counts a full
 32 cycles of its 1 GHz clock before the first rising edge of SQ, so the first
 pulse leaves 32.8 to 36.0 ns after EN. By then the carrier and the amplitude
 have settled, and the first pulse has the same width, amplitude and carrier
@@ -205,7 +208,7 @@ conducts only in a window around each pulse. A latch in div32 opens the
 window five ck edges before the count wraps (about 5.2 ns before SQ rises)
 and closes it four ck edges after (about 4.1 ns after SQ rises), so the tail
 is on for about 9 ns of every 32. A starved inverter ramps the tail switch's
-gate, so the tail current rises and falls over about 1.1 to 1.9 ns with
+gate, so the tail current rises and falls over about 1.1 to 2.1 ns with
 smooth edges (output_block bench). The tail's gate has its own line, a
 diode of 30 units at 1.5 mA, so the channel charge at each window edge stays
 off nbias. EN low and PD high close the window and hold the switch off.
@@ -219,20 +222,113 @@ margin there. The part of the output that POL does not flip (the leakage
 and whatever of the step mismatch turns differential) is held at least 6 dB
 under the mask, line by line, at every corner and mismatch sample.
 
-{{OUTPUT_TABLE}}
+The window and output figures by corner come from the trim bench's final
+run (``.ci/run`` on a fresh clone of commit 06e6bae, schematic blocks with the
+extracted core), and the supply power from the chain bench at FT = 8 and
+WT = 4 of the same run. The tail counts as settled once the outputs' common
+mode stays within a tenth of its step of its value at the envelope's start
+(or end), and the figure after the envelope stands for the widest width code.
+The tank's phase and the bias lines are taken across the first window, which
+has 6 ns of record after it. The unsigned lines are half the sum of the POL = 0 period and the
+POL = 1 period, taken as a periodic signal, each 31.25 MHz line against the
+indoor mask.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output (mV)
+     - Common-mode step (mV)
+     - Tail settled before the envelope (ns)
+     - after it, widest code (ns)
+     - Unsigned lines under the mask (dB)
+     - Pair headroom (mV)
+     - nbias across a window (mV)
+     - Carrier phase across a window (deg)
+     - Supply power (mW)
+   * - tt
+     - 479
+     - 321
+     - 2.88
+     - 3.87
+     - 37.0
+     - 179
+     - 1.6
+     - 1.9
+     - 27.8
+   * - ss_cold
+     - 382
+     - 227
+     - 2.57
+     - 3.13
+     - 25.7
+     - 276
+     - 2.6
+     - 2.4
+     - 22.2
+   * - ss_hot
+     - 355
+     - 316
+     - 3.16
+     - 2.88
+     - 31.6
+     - 137
+     - 1.7
+     - 3.6
+     - 22.3
+   * - ff_cold
+     - 552
+     - 310
+     - 3.65
+     - 4.52
+     - 38.8
+     - 258
+     - 1.7
+     - 1.0
+     - 34.2
+   * - ff_hot
+     - 534
+     - 407
+     - 3.16
+     - 4.38
+     - 34.0
+     - 119
+     - 1.5
+     - 1.8
+     - 33.7
+   * - ss_cold_bcs
+     - 314
+     - 188
+     - 2.80
+     - 3.41
+     - 28.4
+     - 361
+     - 3.3
+     - 1.1
+     - 22.4
+   * - 10 samples at tt
+     - 462 to 496
+     - 310 to 336
+     - 2.69 to 3.22
+     - 3.72 to 3.96
+     - 7.5 to 26.2
+     - 152 to 201
+     - 1.4 to 1.8
+     - 0.4 to 2.4
+     -
 
 Power-down
 ----------
 
 EN low is the idle state. The tails are open and the divider is held, but
 IBIAS, the nbias buffer and the replica legs stay on, so every line is
-settled and the enable timing above holds. The macro then draws
-2.61 mA.
+settled and the enable timing above holds. The driver's tail line is off.
+The macro then draws 2.73 mA at tt (wake deck).
 
 PD high is the power-down state. The nbias buffer's amplifier and source are
 switched off, nbias and the three gate lines (vblo, vbclk, vbdrv) are
 clamped to VSS, every replica leg and tail is off and every block is held as
-with EN low, whatever EN does. The macro then draws 2.2 to 14.8 uA from VDD
+with EN low, whatever EN does. The macro then draws 2.7 to 15.7 uA from VDD
 (mode bench, mean over the last 10 ns of 26 ns with PD high, ``.ci/run`` on a
 fresh clone, schematic with the extracted core). The current is still
 falling then, as the mixer's gates discharge into their coupling
@@ -246,7 +342,8 @@ releases the tails: run, the enable of every tail and block, is EN and a
 latch that PD clears and the timer sets. The tails therefore start 77 to
 93 ns after PD falls whatever EN does, and EN may rise at any time. The wake
 deck, with EN low, finds every line and the supply current within 1% of their
-idle values 77 to 92 ns after PD falls. The wake time is given as 120 ns.
+idle values 76 to 112 ns after PD falls. The slowest is vbdrv, which carries
+the driver pair's coupling capacitors. The wake time is given as 120 ns.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +359,7 @@ idle values 77 to 92 ns after PD falls. The wake time is given as 120 ns.
    * - EN during the wake
      - EN may rise at any time. The macro starts when the wake has ended.
    * - First pulse after the wake
-     - Leaves 32.7 to 35.5 ns after the tails start, with the width and
+     - Leaves 32.7 to 36.2 ns after the tails start, with the width and
        amplitude of a pulse before the power-down.
 
 Two benches run the orders at every corner. The mode bench (in CI) lets EN
@@ -279,20 +376,22 @@ over the whole window in which the timer can release them.
      - EN inside the wake (mode)
      - EN high throughout (mode_en_high)
    * - Tails start after PD falls
-     - 77.0 to 92.9 ns
-     - 77.0 to 92.9 ns
-   * - First pulse after the tails start
-     - 32.7 to 35.5 ns
+     - 77.0
+     - 87.7
+     - 92.9   * - First pulse after the tails start
+     - 32.7 to 36.2 ns
      - 32.7 to 35.5 ns
    * - Width step against the pulse before PD
-     - 0.0018 ns at most
+     - 0.0026 ns at most
      - 0.0018 ns at most
    * - Amplitude step against the pulse before PD
-     - 0.016 dB at most
+     - 0.062 dB at most
      - 0.022 dB at most
 
-The mode figures come from ``.ci/run`` on a fresh clone and the
-mode_en_high figures from ``make mode-orders``, both over the six corners
+The mode figures come from ``.ci/run`` on a fresh clone of commit 06e6bae,
+with the strobed driver. The mode_en_high figures come from ``make
+mode-orders`` on the design before the strobe and were not run again; the
+crossings ran mode_en_high with the strobe. Both are over the six corners
 above with the schematic blocks and the extracted core. The crossings give
 the same picture (Crossings, Power-down orders).
 
@@ -317,10 +416,10 @@ Example, the readings of the trim bench at tt:
 
 ::
 
-    $ python3 -m quietpulse.trim --divout 2:32.618e6 13:29.605e6 --width 1:0.8268e-9 6:1.1961e-9
+    $ python3 -m quietpulse.trim --divout 2:32.609e6 13:29.607e6 --width 1:0.80611e-9 6:1.1793e-9
     ft_code = 7
-    wt_code = 3
-    carrier_fit_ghz = 3.9858
+    wt_code = 4
+    carrier_fit_ghz = 3.9854
 
 One FT step moves the carrier by about 1%, so the trim leaves at most about
 half a step, 0.5%, at the trim point. The readings above were simulated at a
@@ -331,7 +430,7 @@ picks its code the same way.
 Electrical characteristics
 --------------------------
 
-Every figure comes from one ``.ci/run`` on a fresh clone (``signoff run`` on
+Every figure comes from one ``.ci/run`` on a fresh clone of commit 06e6bae (``signoff run`` on
 signoff/quietpulse.toml and then on signoff/vco_core.toml, both SIGNOFF
 PASS) over the six corners above and, where the source says so, the 10
 fixed-seed mismatch samples at tt, each trimmed with its own readings. Every
@@ -354,11 +453,11 @@ mismatch run.
      - Unit
      - Source
    * - Carrier after trim
-     - 3.979
+     - 3.980
      - 3.983
      - 4.021
      - GHz
-     - trim bench; 3.979 to 3.983 over the mismatch samples
+     - trim bench; 3.980 to 4.011 over the mismatch samples
    * - Carrier of the core alone after trim
      - 3.981
      - 3.998
@@ -367,22 +466,22 @@ mismatch run.
      - core bench on the extracted core with schematic loads, signoff/vco_core.toml (five corners, codes 4, 7 and 11)
    * - Pulse width at half envelope after trim
      - 0.969
-     - 0.981
-     - 1.099
+     - 1.044
+     - 1.077
      - ns
-     - trim bench; 0.969 to 1.040 over the mismatch samples
+     - trim bench; 0.969 to 1.057 over the mismatch samples
    * - Output, differential peak-to-peak into 100 ohm
-     - 259
-     - 381
-     - 408
+     - 314
+     - 479
+     - 552
      - mV
-     - trim bench, worst at ss_cold_bcs; 374 to 389 over the mismatch samples
+     - trim bench, worst at ss_cold_bcs; 462 to 496 over the mismatch samples
    * - Carrier leakage between pulses, below pulse peak
-     - 55.8
-     - 100.5
+     - 43.0
+     - 75.7
      -
      - dB
-     - trim bench; 100.1 or more at the corners, 55.8 or more over the mismatch samples
+     - trim bench; 68.7 or more at the corners, 43.0 or more over the mismatch samples
    * - Divide ratio, carrier to pulse rate
      - 127.99
      - 128.00
@@ -390,117 +489,117 @@ mismatch run.
      -
      - chain bench
    * - Oscillator at 90% of final amplitude after EN
-     - 1.58
-     - 1.89
-     - 2.37
+     - 1.75
+     - 2.08
+     - 2.55
      - ns
      - vco bench
    * - Supply current within 5% of final after EN
-     - 5.47
-     - 5.85
-     - 6.62
+     - 6.25
+     - 6.89
+     - 7.82
      - ns
-     - vco bench, final over 20 to 30 ns
+     - vco bench, final over 17 to 27 ns
    * - Tank amplitude overshoot after EN
      - 0.18
      - 0.18
-     - 0.43
+     - 0.46
      - %
-     - vco bench, final over 20 to 30 ns
+     - vco bench, final over 17 to 27 ns
    * - First pulse after EN
-     - 32.8
+     - 32.6
      - 34.1
      - 36.0
      - ns
      - trim bench final run, corners and mismatch samples
    * - Supply power, EN high
-     - 25.9
-     - 32.0
-     - 37.7
+     - 22.2
+     - 27.8
+     - 34.2
      - mW
-     - chain bench at codes FT 8, WT 4; the specification bounds it at tt only (34 mW)
+     - chain bench at codes FT 8, WT 4; the specification bounds it at tt only (34 mW), the project at 28 mW
    * - nbias buffer phase margin
-     - 74.1
-     - 77.3
-     - 79.9
+     - 77.0
+     - 79.7
+     - 82.0
      - degrees
      - bias_loop bench
    * - Output -10 dB bandwidth
-     - 1.342
-     - 1.420
-     - 1.444
+     - 1.305
+     - 1.341
+     - 1.399
      - GHz
-     - model, worst at ff_hot
+     - model, worst at ss_hot
    * - -10 dB band, lower and upper edge
-     - 3.272
+     - 3.298
      -
-     - 4.742
+     - 4.715
      - GHz
-     - model; lower edge 3.272 to 3.346, upper edge 4.673 to 4.742
+     - model; lower edge 3.298 to 3.367, upper edge 4.653 to 4.715
    * - Centre frequency of the -10 dB band
-     - 3.982
-     - 3.982
-     - 4.020
+     - 3.983
+     - 3.983
+     - 4.021
      - GHz
      - model
    * - First sidelobe below the main lobe
-     - 18.3
-     - 19.8
-     - 20.7
+     - 18.4
+     - 19.1
+     - 20.1
      - dB
      - model; stretch row 20 dB
    * - Peak power density, POL held
-     - -40.7
-     - -37.3
-     - -36.0
+     - -39.5
+     - -35.1
+     - -34.1
      - dBm/MHz
      - model
    * - Peak power density, PRBS9 on POL
-     - -55.4
-     - -52.1
-     - -50.8
+     - -54.2
+     - -50.0
+     - -49.0
      - dBm/MHz
      - model with each corner's recorded pulse
    * - Margin under the indoor UWB mask, PRBS9 on POL
-     - 7.9
-     - 10.8
-     - 14.1
+     - 5.0
+     - 8.7
+     - 12.9
      - dB
-     - model; 11.0 dB for the transistor pulse at tt
+     - model; 8.9 dB for the transistor pulse at tt
    * - Carrier phase, POL = 1 against POL = 0
-     - 179.78
+     - 179.69
      - 179.99
-     - 180.19
+     - 180.14
      - degrees
-     - trim bench final run; 179.78 to 180.19 over the mismatch samples
+     - trim bench final run; 179.69 to 180.14 over the mismatch samples
    * - Amplitude step between polarities
      -
-     - 0.006
-     - 0.072
+     - 0.007
+     - 0.125
      - dB
-     - same; 0.072 at most over the mismatch samples
+     - same; 0.125 at most over the mismatch samples, 0.024 at the corners
    * - Width step between polarities
      -
      - 0.002
-     - 0.018
+     - 0.025
      - ns
-     - same; 0.018 at most over the mismatch samples
+     - same; 0.025 at most over the mismatch samples, 0.0055 at the corners
    * - Supply current, EN low (idle)
      -
-     - 2.61
+     - 2.73
      -
      - mA
      - wake deck, after the wake at tt
    * - Supply current, PD high
-     - 2.2
-     - 6.4
-     - 14.8
+     - 2.7
+     - 6.9
+     - 15.7
      - uA
      - mode bench, mean over the last 10 ns of 26 ns; IBIAS not counted
    * - Wake time after PD falls (EN low)
-     - 76.7
+     - 76.4
      - 87.0
-     - 92.3
+     - 111.5
      - ns
      - wake deck; the datasheet value is 120 ns
    * - Tails start after PD falls
@@ -510,23 +609,23 @@ mismatch run.
      - ns
      - mode bench, EN rising inside the wake
    * - Mean output power
-     - -26.4
-     - -22.9
-     - -21.8
+     - -25.1
+     - -20.9
+     - -19.8
      - dBm
      - model
    * - Trailing-edge jitter, estimate from .noise
-     - 1.09
-     - 1.14
-     - 1.24
+     - 1.13
+     - 1.19
+     - 1.23
      - ps rms
      - model bench's .noise deck of the delay chain with the bias cell
    * - Model against one transistor pulse, -10 dB bandwidth
      -
-     - 0.6
+     - 0.8
      -
      - %
-     - model bench at tt (model 1.420 GHz, transistor pulse 1.429 GHz)
+     - model bench at tt (model 1.341 GHz, transistor pulse 1.352 GHz)
 
 The model bench trims its own part from its block decks, whose SQ is not
 locked to the carrier, so its width readings can differ from the trim

@@ -612,7 +612,7 @@ where the row says otherwise. No limit was eased.
        the same sign every period, so POL does not spread it.
      - high
      - The switch gate is driven by a starved inverter, so the tail ramps
-       over 1.1 to 1.9 ns (output block bench). The part of the output that
+       over 1.1 to 2.1 ns (output_block bench at six corners). The part of the output that
        POL does not flip is counted as lines against the indoor mask.
      - Rows unsigned_lines and unsigned_lines_mismatch
        (trim.unsigned_margin_db at least 6 dB at every corner and in the 10
@@ -712,6 +712,17 @@ where the row says otherwise. No limit was eased.
      - en low pulls the switch gate down through a device off nbias, and
        turns the line's mirror off.
      - Row pd_current (mode bench) at every corner.
+
+In the fresh-clone CI run of commit 06e6bae (schematic blocks with the
+extracted core) the output is 314 mV at ss_cold_bcs and the power 27.8 mW at
+tt. The tail is settled 2.57 ns or more before the envelope and 2.88 ns or
+more after it at the widest code, the unsigned lines are 25.7 dB or more
+under the mask at the corners and 7.5 dB or more over the samples, and the
+pair keeps 119 mV or more over its saturation voltage. R49's 2% band is not
+reached before the envelope, as said above, and the run's CPU time exceeds
+the budget (Simulation time). Two faults that the strobe's first CI run
+(commit f43c536) found are recorded as failure notes: vbdrv slow to settle after power-down, and the planted
+quad fault missed by the model.
 
 Runs that cover the findings
 ----------------------------

@@ -47,9 +47,9 @@ Shorter decks
   about 48 ns at code 2 and 52 to 54 ns at code 13), and the chain deck does
   the same at FT = 8. The chain's divide ratio and power are taken over that
   period, which holds one pulse.
-* The vco deck ends at 30 ns, before the first pulse, and takes the final
-  amplitude and supply current over 20 to 30 ns. The amplitude moves by
-  0.14% at most across that span.
+* The vco deck ends at 27 ns, before the driver's first window, and takes
+  the final amplitude and supply current over 17 to 27 ns. It fails if the
+  outputs' common mode moves by more than 10 mV after 5 ns.
 * The mode bench runs in three decks. The first sends a pulse and raises PD
   (62 ns at the tank's step). The second carries the power-down and the wake
   with gear at a 0.5 ns step, because the tank has stopped, and ends when
@@ -87,81 +87,73 @@ finished 3.5 minutes sooner.
 CI run
 ------
 
-The figures below come from one ``.ci/run`` on a fresh clone with an empty
-HOME, alone on the 8-core design machine. Both configurations ended SIGNOFF
-PASS. The bench times are the spans of each run's folder. Every run uses one
-core, so they stand for its CPU time.
+The strobed driver's first fresh-clone ``.ci/run`` (commit f43c536, alone
+on the 8-core design machine, an empty HOME) took 29 min 22 s and 193.3
+minutes of CPU time (11552 s user, 43 s system), over the 150 minutes that a
+2-core machine allows. That run stopped after signoff/quietpulse.toml, whose
+wake row and bandwidth fault failed, so signoff/vco_core.toml (about 4.5
+minutes) did not run and a whole run would take about 198 minutes. The
+bench times are the spans of each run's folder, and every run uses one core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated at the tank's step
      - Runs
-     - CPU time
-   * - trim (two readings to DIVOUT's second fall, then 72 ns)
-     - about 172 ns
+     - CPU time, strobed driver
+     - CPU time before the strobe
+   * - trim (two readings to DIVOUT's second fall, then 75 ns)
      - 6 corners and 10 mismatch samples
-     - 73.2 min (4.5 min a run)
+     - 117.9 min
+     - 73.2 min
    * - mode (62 ns, the wake at 0.5 ns, 54 ns)
-     - 116 ns
      - 6 corners
+     - 22.9 min
      - 15.4 min
-   * - model (readings, corner pulse, .noise; the whole macro at tt)
-     - 18 to 48 ns decks
+   * - model (readings, corner pulse to 50 ns, .noise; the whole macro at tt)
      - 6 corners
+     - 17.6 min
      - 11.7 min
    * - chain
-     - about 50 ns
      - 6 corners
+     - 12.0 min
      - 7.7 min
-   * - vco
-     - 30 ns
+   * - vco (27 ns)
      - 6 corners
+     - 6.4 min
      - 4.8 min
-   * - bias_loop (AC and 60 ns without the tank)
-     -
+   * - bias_loop
      - 6 corners
+     - 4.0 min
      - 3.1 min
-   * - wake (EN low, 0.5 ns step)
-     - 520 ns
+   * - wake
      - 6 corners
+     - 2.0 min
      - 1.4 min
    * - faults: chain, model and trim at tt
-     -
      - 3
+     - 10.2 min
      - 7.5 min
-   * - signoff/vco_core.toml (DRC, LVS, extraction, core bench at 5 corners,
-       layout fault)
-     -
-     -
-     - about 4.5 min
 
-.. list-table::
-   :header-rows: 1
+Every bench took 30 to 60% longer than before the strobe. The bias_loop and
+wake decks, whose circuits changed least, took 29% and 43% longer, so part
+of the rise is the machine, whose speed has varied by 10 to 27% between
+runs. The rest is the design: the trim bench's final run is 3 ns longer and
+saves the pair's operating point, the driver and div32 add about 70 MOS
+instances to every whole-macro deck, and the tail's ramps and the window's
+edges add time points. The 30 minute wall-time aim still holds, with under a
+minute to spare.
 
-   * - Whole run
-     - Value
-   * - wall time on 8 cores
-     - 20 min 14 s
-   * - CPU time, user and system (``/usr/bin/time``)
-     - 129.0 min (7709 s user, 31 s system)
-   * - signoff/quietpulse.toml rows, wall time
-     - 15 min 12 s
-   * - its three faults, wall time
-     - 3 min 53 s
+The earlier design's runs, for comparison: 20 min 14 s and 129.0 CPU
+minutes, and on a slower day 23 min 25 s and 147.1 minutes, with the same
+figures.
 
-A second ``.ci/run`` of the same design on a fresh clone (commit 11a9bc6,
-which changed only comments and documents) gave the same figures to the
-last digit but took 23 min 25 s and 147.1 minutes of CPU time (8784 s user,
-39 s system). Every bench ran 10 to 27% slower than in the first run, so the
-machine itself varied by that much between the two runs. The budget held in
-both, with 3 minutes to spare in the slower.
-
-On a 2-core machine the run would need 65 to 75 minutes. The trim bench is
-still more than half of it, and each block that is drawn later adds its own
-configuration and its extracted devices to every whole-macro deck, so the
-next drawn block needs its own saving.
+The budget is not met. The trim bench is 61% of the run, and its 16 runs
+each carry the whole macro for about 180 ns. The second CI run of this
+design (commit 06e6bae), which gives the figures in the README and the
+datasheet and ended SIGNOFF PASS in both configurations, ran beside ``make
+crossings``. It took 40 min 56 s and 211.6 CPU minutes (12649 s user, 50 s
+system), which the shared machine inflates, so its times are not used above.
 
 Outside CI
 ----------
