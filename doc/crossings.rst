@@ -63,7 +63,23 @@ crossing (window_ok = 1). The window is high for 9.49 ns at ss_cold_bcs and
 9.26 ns at the ff_lowv_hot crossings, opens 27 ck edges after each EN rise
 (27.4 and 27.1 ns), and closes 0.55 and 0.34 ns after EN falls.
 
-{{CROSS_TRIM}}
+The trim bench with the strobed driver, at the chosen codes:
+
+================  =====  =====  =========  =========  ========  ==========  =========  =========  ========
+Corner            FT     WT     Carrier    Width      Output    Leakage     Opening    Closing    Headroom
+================  =====  =====  =========  =========  ========  ==========  =========  =========  ========
+ss_cold_bcs       11     4      3.998 GHz  0.989 ns   314 mVpp  72.4 dB     2.80 ns    3.41 ns    361 mV
+ff_lowv_hot_bcs   10     5      4.006 GHz  0.988 ns   372 mVpp  73.8 dB     3.02 ns    3.74 ns    116 mV
+ff_lowv_hot_wcs   3      4      4.000 GHz  1.065 ns   387 mVpp  74.9 dB     3.03 ns    3.40 ns    29 mV
+================  =====  =====  =========  =========  ========  ==========  =========  =========  ========
+
+Opening and closing are the tail's settled lead before the envelope and its
+lag after it at the widest width code, and headroom is the pair's
+drain-source voltage over its saturation voltage at the pulse, least at
+ff_lowv_hot_wcs (R46). The part of the output that POL does not flip stays
+28.4, 34.0 and 24.4 dB under the indoor mask, and the common-mode step is
+188, 313 and 373 mV. Every row of the specification and every project row
+of the trim bench holds at the three crossings.
 
 The bias_loop bench with the strobed driver keeps 79.1, 78.9 and 80.7
 degrees of phase margin (ss_cold_bcs, ff_lowv_hot_bcs, ff_lowv_hot_wcs). The
@@ -71,7 +87,18 @@ wake deck settles in 90.7, 69.8 and 84.0 ns, inside the 120 ns row. The mode
 bench (EN rising inside the wake) gives 4.9, 9.3 and 14.8 uA with PD high,
 releases the tails 77.0, 70.0 and 84.7 ns after PD falls, and the first
 pulse after the wake differs from the pulse before PD by 0.0017 ns and
-0.077 dB at most.
+0.077 dB at most. The mode_en_high bench (EN high throughout) gives 4.9, 9.3
+and 14.8 uA, the same releases, and steps of 0.0017 ns and 0.061 dB at most.
+The vco_block bench (no driver) gives the same carrier, amplitude and
+start-up as before the strobe to the third digit, and the divider_block
+bench, with div32's window latch, divides at every frequency and crossing
+(range_ok = 1, sensitivity_ok = 1). The model bench gives a -10 dB bandwidth
+of 1.399, 1.419 and 1.431 GHz and a mask margin of 12.9, 10.4 and 6.6 dB
+with a PRBS on POL, its leakage line 74.7, 81.7 and 78.9 dB under the pulse
+with the window counted; it exits 1 for its tt-only agreement row, as before.
+
+All ten benches ran in 2808 s on the machine that a CI run shared (6518 s of
+CPU), so these times are not comparable with the table under Run time.
 
 Bias (bias_loop)
 ----------------

@@ -239,7 +239,7 @@ def mask_plot(run):
     corner = read_table(require_file(folder / "corner_pulse.txt"))
     pulse = modelbench.pulse_parameters(corner, vdd)
     leakage = pulse["amplitude_v"] * 10 ** (-pulse["leakage_db"] / 20)
-    envelope, step = modelbench.recorded_slot(corner, pulse["carrier_hz"], pulse["region"])
+    envelope, step = modelbench.recorded_slot(corner, pulse["carrier_hz"], pulse["gap"])
     train = model.recorded_train(pulse["carrier_hz"], envelope, step, leakage, model.prbs9())
     centres, level = model.bands(*model.real_output(train))
     margin = model.worst_margin(model.mask_margins(centres, level))

@@ -225,7 +225,8 @@ The tests run pytest and then `signoff run` on each configuration in signoff/:
 
 The block benches, both power-down orders, the trim bench and the model bench
 at the three crossings of the ranges run outside CI, one bench after another
-with its three corners side by side, in about 26 minutes:
+with its three corners side by side, in about 26 minutes on an idle machine
+(47 minutes beside a CI run with the strobed driver):
 
     make crossings
 
