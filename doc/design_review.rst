@@ -734,8 +734,8 @@ extracted VCO core, and the trim bench also at 10 mismatch samples at tt. A
 row name (nbias_loop, enable_settle, enable_overshoot, the bi-phase, mask,
 power-down, wake and strobed-driver rows) is a row of that configuration. ``signoff run signoff/vco_core.toml`` checks the drawn core
 (DRC, LVS, extraction) and trims the extracted core with its coil, bias and
-tank loads at the five corners. The block benches output_block, vco_block and
-divider_block are in benches/blocks.toml and run outside CI, by ``make
+tank loads at the five corners. The block benches output_block, vco_block,
+divider_block and window_block are in benches/blocks.toml and run outside CI, by ``make
 blocks`` at tt and by ``make crossings`` at the three crossings (recorded
 under Crossings), and so does the polarity bench (``make polarity-timing``). The model bench prints the model's parameters, its
 -10 dB band and sidelobe at every corner, and at tt compares the model with
