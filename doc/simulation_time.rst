@@ -141,8 +141,8 @@ of the rise is the machine, whose speed has varied by 10 to 27% between
 runs. The rest is the design: the trim bench's final run is 3 ns longer and
 saves the pair's operating point, the driver and div32 add about 70 MOS
 instances to every whole-macro deck, and the tail's ramps and the window's
-edges add time points. The 30 minute wall-time aim still holds, with under a
-minute to spare.
+edges add time points. The wall time, 29 min 22 s without
+signoff/vco_core.toml, would come to just over the 30 minute aim with it.
 
 The earlier design's runs, for comparison: 20 min 14 s and 129.0 CPU
 minutes, and on a slower day 23 min 25 s and 147.1 minutes, with the same
