@@ -158,7 +158,7 @@ XLSP vblo boost_bar lo_boost vdd sg13_lv_pmos w=2u l=0.13u
 
 * driver gate reference, a pair replica on a replica of the tail stack
 * The leg stands for the driver at 9.3 mA (pair 4.7 mA a side, switch with
-* its gate at VDD, 290 tail units). Half of its 50 uA comes through an rsil
+* its gate at VDD, 290 tail units). Half of its current comes through rsil
 * from VDD, so the tail runs lower where the loads are high and the supply
 * low, which is where the pair runs out of headroom (ss_hot and
 * ff_lowv_hot_wcs). With the PMOS alone ff_lowv_hot_wcs was 32 mV short.

@@ -22,12 +22,13 @@ xrb copy vss vss rsil w=0.5u l=113u
 .subckt ref_vbdrv vdd vss nbias out
 xmir mirror nbias vss vss sg13_lv_nmos w=4u l=0.5u
 xpd mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xpo out mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xpu top vss vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrx top out vss rsil w=0.5u l=1300u
-xrep out out source vss sg13_lv_nmos w=1.8u l=0.13u
-xrs source vdd stack vss sg13_lv_nmos w=2.7u l=0.13u
-xrt stack nbias vss vss sg13_lv_nmos w=6.2u l=0.5u
+xpo out mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpu top vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xrx1 top out vss rsil w=0.5u l=1300u
+xrx2 top out vss rsil w=0.5u l=1300u
+xrep out out source vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+xrs source vdd stack vss sg13_lv_nmos w=5.4u l=0.13u ng=2
+xrt stack nbias vss vss sg13_lv_nmos w=12.4u l=0.5u ng=2
 xf out vss cap_cmim w=20u l=20u
 .ends ref_vbdrv
 
