@@ -65,7 +65,7 @@ Pins
      - High powers the macro down: bias, replica legs and tails off, every
        block held as with EN low. EN has no effect while PD is high. After
        PD falls, the tails wait for the wake timer (77 to 93 ns) whatever EN
-       does.
+       does. Hold high through power-up.
    * - POL
      - input
      - Pulse polarity, sampled on the falling edge of SQ, 0.3 to 0.7 ns
@@ -118,20 +118,22 @@ capacitors).
 Enable timing
 -------------
 
-IBIAS and the references stay on while EN is low. When EN rises, the VCO
+IBIAS and the references stay on while EN is low. The figures below hold from
+idle once the gate lines have settled, that is after power-up as given in
+Power-down (Power-up row) or after a power-down's wake. When EN rises, the VCO
 reaches 90% of its final amplitude in 1.75 to 2.55 ns, and the supply current
 is within 5% of its final value 6.25 to 7.82 ns after EN, with a tank
-amplitude overshoot of at most 0.46% (vco bench). The final values are
-taken from 17 to 27 ns after EN, before the driver's first window opens
-(about 28 ns after EN), because from then on the supply current pulses at
-the pulse rate. The driver's tail line starts with EN and is settled well
-before that window. The divider counts a full
-32 cycles of its 1 GHz clock before the first rising edge of SQ, so the first
-pulse leaves 32.8 to 36.0 ns after EN. By then the carrier and the amplitude
-have settled, and the first pulse has the same width, amplitude and carrier
-as the later ones (trim bench final run, first_* figures). Pulses then follow
-every 128 carrier cycles while EN stays high. EN only takes effect once a
-power-down's wake has ended (see Power-down).
+amplitude overshoot of at most 0.46% (vco bench). The final values are taken
+from 17 to 27 ns after EN, before the driver's first window opens (about 28 ns
+after EN), because from then on the supply current pulses at the pulse rate.
+The driver's tail line starts with EN and is settled well before that window.
+The divider counts a full 32 cycles of its 1 GHz clock before the first rising
+edge of SQ, so the first pulse leaves 32.6 to 36.0 ns after EN (corners and
+mismatch samples). By then the carrier and the amplitude have settled, and the
+first pulse has the same width, amplitude and carrier as the later ones (trim
+bench final run, first_* figures). Pulses then follow every 128 carrier cycles
+while EN stays high. EN only takes effect once a power-down's wake has ended
+(see Power-down).
 
 .. image:: plots/startup.png
 
@@ -332,8 +334,11 @@ with EN low, whatever EN does. The macro then draws 2.7 to 15.7 uA from VDD
 (mode bench, mean over the last 10 ns of 26 ns with PD high, ``.ci/run`` on a
 fresh clone, schematic with the extracted core). The current is still
 falling then, as the mixer's gates discharge into their coupling
-capacitors. After a settled power-down the wake deck reads 0.04 to 3.8 uA.
-IBIAS keeps flowing into its own diode and is not counted.
+capacitors. Settled, with PD high from the start, the macro draws 0.05 to
+4.7 uA, most at ff_hot (wake deck, mean over the 10 ns before PD falls,
+``signoff sim signoff/quietpulse.toml wake`` at the six corners on commit
+12e82c2, schematic with the extracted core). IBIAS keeps flowing into its
+own diode and is not counted.
 
 After PD falls, a timer in the bias cell (a MIM discharged by a fraction of
 IBIAS) connects copies of the replica legs to the gate lines, so the lines
@@ -350,6 +355,12 @@ the driver pair's coupling capacitors. The wake time is given as 120 ns.
 
    * - Sequence
      - Rule
+   * - Power-up
+     - Hold PD high while VDD ramps and let it fall once VDD is within its
+       range. The macro then wakes as in Leave power-down. With PD low
+       through the ramp the gate lines settle without the wake's boost, and
+       EN raised 20 ns after VDD is up fails the 20 ns start-up figure at
+       ss_cold and ss_hot.
    * - Enter power-down
      - PD may rise at any time. The gates then stop a pulse under way (the
        mode benches raise PD while SQ is low, between pulses).
@@ -376,9 +387,9 @@ over the whole window in which the timer can release them.
      - EN inside the wake (mode)
      - EN high throughout (mode_en_high)
    * - Tails start after PD falls
-     - 77.0
-     - 87.7
-     - 92.9   * - First pulse after the tails start
+     - 77.0 to 92.9 ns
+     - 77.0 to 92.9 ns
+   * - First pulse after the tails start
      - 32.7 to 36.2 ns
      - 32.7 to 35.5 ns
    * - Width step against the pulse before PD
@@ -493,7 +504,7 @@ mismatch run.
      - 2.08
      - 2.55
      - ns
-     - vco bench
+     - vco bench, from idle with the gate lines settled (see Power-down, Power-up row)
    * - Supply current within 5% of final after EN
      - 6.25
      - 6.89
@@ -639,7 +650,7 @@ Output spectrum
 Every pulse starts at the same carrier phase, so with POL held the output is
 a comb of lines 31.25 MHz apart under the spectrum of one pulse, and all the
 power of each 31.25 MHz slice sits in one 1 MHz bin. The peak line is then
--40.7 to -36.0 dBm/MHz (model), above the indoor UWB limit of -41.3 dBm/MHz for
+-39.5 to -34.1 dBm/MHz (model), above the indoor UWB limit of -41.3 dBm/MHz for
 a 0 dBi antenna.
 
 With a pseudo-random sequence on POL the mean pulse is zero, the lines give
@@ -650,16 +661,18 @@ ends, so its sidelobes 2 to 3 GHz from the carrier are far down. The model
 takes each corner's recorded pulse and leakage as a PRBS9 train and compares
 both halves of the real output with the whole indoor mask of 47 CFR 15.517
 (-75.3 dBm/MHz from 0.96 to 1.61 GHz, -53.3 to 1.99 GHz, -51.3 to 3.1 GHz,
--41.3 to 10.6 GHz and -51.3 above). The least margin is 7.9 dB
-(ff_hot) to 14.1 dB over the corners, at the carrier where the main lobe meets
--41.3 dBm/MHz at five corners and at the 1.61 GHz step at one (ff_hot). The
-transistor pulse of the whole macro at tt, taken as a random-polarity train,
-gives 11.0 dB.
+-41.3 to 10.6 GHz and -51.3 above). The least margin is 5.0 dB (ff_hot) to
+12.9 dB over the corners, 8.7 dB at tt. At ff_hot it lies at the carrier,
+where the main lobe meets -41.3 dBm/MHz. The transistor pulse of the whole
+macro at tt, taken as a random-polarity train, gives 8.9 dB.
 
 .. image:: plots/mask_tt.png
 
-The -10 dB bandwidth is 1.342 to 1.444 GHz and the first sidelobe
-18.3 to 20.7 dB below the main lobe (model, ``.ci/run`` on a fresh clone).
+The -10 dB bandwidth is 1.305 to 1.399 GHz and the first sidelobe
+18.4 to 20.1 dB below the main lobe. Every figure of this section comes from
+the model bench in the ``.ci/run`` on a fresh clone of commit 06e6bae that
+Electrical characteristics names: the model, with its parameters from the
+block decks, and at tt the transistor pulse of the whole macro.
 
 .. image:: plots/pulse_tt.png
 
