@@ -357,9 +357,14 @@ the driver pair's coupling capacitors. The wake time is given as 120 ns.
      - Rule
    * - Power-up
      - Hold PD high while VDD ramps and let it fall once VDD is within its
-       range. The macro then wakes as in Leave power-down. With PD low
-       through the ramp the gate lines settle without the wake's boost, and
-       EN raised 20 ns after VDD is up fails the 20 ns start-up figure at
+       range. PD clamps the gate lines, so the macro starts from the state
+       that the wake deck starts from and wakes as in Leave power-down. With
+       PD low through the ramp the gate lines charge through their replica
+       legs alone, without the wake's boost, and vbdrv settles slowly. The
+       start-up figures are not given for that order, and no bench of the
+       project ramps the supply. A whole-macro run with the extracted core,
+       outside the project's benches, with EN raised 20 ns after VDD was up,
+       reached 90% of the final amplitude more than 20 ns after EN at
        ss_cold and ss_hot.
    * - Enter power-down
      - PD may rise at any time. The gates then stop a pulse under way (the
@@ -662,9 +667,11 @@ takes each corner's recorded pulse and leakage as a PRBS9 train and compares
 both halves of the real output with the whole indoor mask of 47 CFR 15.517
 (-75.3 dBm/MHz from 0.96 to 1.61 GHz, -53.3 to 1.99 GHz, -51.3 to 3.1 GHz,
 -41.3 to 10.6 GHz and -51.3 above). The least margin is 5.0 dB (ff_hot) to
-12.9 dB over the corners, 8.7 dB at tt. At ff_hot it lies at the carrier,
-where the main lobe meets -41.3 dBm/MHz. The transistor pulse of the whole
-macro at tt, taken as a random-polarity train, gives 8.9 dB.
+12.9 dB over the corners, 8.7 dB at tt. At five corners it lies at the
+carrier, where the main lobe meets -41.3 dBm/MHz, and at ff_hot at the
+1.61 GHz step (1.608 GHz), where the mask falls to -75.3 dBm/MHz below it. The
+transistor pulse of the whole macro at tt, taken as a random-polarity train,
+gives 8.9 dB.
 
 .. image:: plots/mask_tt.png
 
@@ -672,7 +679,10 @@ The -10 dB bandwidth is 1.305 to 1.399 GHz and the first sidelobe
 18.4 to 20.1 dB below the main lobe. Every figure of this section comes from
 the model bench in the ``.ci/run`` on a fresh clone of commit 06e6bae that
 Electrical characteristics names: the model, with its parameters from the
-block decks, and at tt the transistor pulse of the whole macro.
+block decks, and at tt the transistor pulse of the whole macro. The
+frequency of each corner's least margin (mask_margin_ghz) is read from the
+model bench of the ``.ci/run`` on a fresh clone of commit e13e220, whose
+cells are those of 06e6bae and whose figures above are the same.
 
 .. image:: plots/pulse_tt.png
 

@@ -155,6 +155,17 @@ datasheet and ended SIGNOFF PASS in both configurations, ran beside ``make
 crossings``. It took 40 min 56 s and 211.6 CPU minutes (12649 s user, 50 s
 system), which the shared machine inflates, so its times are not used above.
 
+A later fresh-clone ``.ci/run`` of the cells and CI benches of 06e6bae
+(commit e13e220, which changed the datasheet and README only), alone on the 8-core
+design machine with an empty HOME, took 15 min 3 s and 94.8 minutes of CPU
+time (5657.5 s user, 28.4 s system, /usr/bin/time), inside both aims. Each
+bench's folder spanned about half its time in the table above (trim
+54.2 min, mode 11.5, model 8.1, chain 6.2, vco 3.0, bias_loop 2.1, wake 1.0),
+so the whole run was about twice as fast, which the few changes since
+f43c536 (the vbdrv leg and the model's leakage line) do not explain. Why the
+machine ran at twice the speed was not examined, and one run does not show
+that the budget is met on a slower day.
+
 Outside CI
 ----------
 

@@ -127,7 +127,9 @@ in doc/crossings.rst.
 - CI takes about 198 minutes of CPU time against the 150 that a 2-core
   machine allows (193 minutes for signoff/quietpulse.toml, about 4.5 for the
   core). Every bench took 30 to 60% longer than before the strobe. The trim
-  bench is 61% of it.
+  bench is 61% of it. A later run of the same cells on the same machine
+  took 94.8 minutes and 15 min 3 s, with every bench about twice as fast,
+  for a reason not examined (doc/simulation_time.rst).
 - The supply power at tt is 27.8 mW, 0.9% under the project's 28 mW row.
 - The output at ss_cold_bcs is 314 mV, 4.6% over the project's 300 mV row.
 - The driver's tail runs in triode at about 0.1 V, because a saturated tail
@@ -143,8 +145,10 @@ in doc/crossings.rst.
   gives, because vbdrv carries the pair's 7 pF of coupling capacitors.
 - The first sidelobe (model) is 18.4 to 20.1 dB below the main lobe,
   so the 20 dB stretch row is missed at five corners even with shaped edges.
-- The mask margin at the carrier is set by the main lobe against the
-  -41.3 dBm/MHz limit, 5.0 dB at ff_hot with the larger output. It rests on a
+- The least mask margin is 5.0 dB, at ff_hot, at the 1.61 GHz step where
+  the mask falls to -75.3 dBm/MHz; at the other five corners it lies at the
+  carrier, where the main lobe meets -41.3 dBm/MHz (model bench's
+  mask_margin_ghz, `.ci/run` of commit e13e220). It rests on a
   pseudo-random POL. With POL held the comb's lines are -39.5 to
   -34.1 dBm/MHz, over that limit.
 - PD current is highest at ss_hot (15.7 uA against 20 uA). The mode bench
