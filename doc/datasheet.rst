@@ -65,7 +65,8 @@ Pins
      - High powers the macro down: bias, replica legs and tails off, every
        block held as with EN low. EN has no effect while PD is high. After
        PD falls, the tails wait for the wake timer (77 to 93 ns) whatever EN
-       does. Hold high through power-up.
+       does. Hold high through power-up and for at least 20 ns after VDD
+       is within its range (Power-down, Power-up row).
    * - POL
      - input
      - Pulse polarity, sampled on the falling edge of SQ, 0.3 to 0.7 ns
@@ -119,21 +120,21 @@ Enable timing
 -------------
 
 IBIAS and the references stay on while EN is low. The figures below hold from
-idle once the gate lines have settled, that is after power-up as given in
-Power-down (Power-up row) or after a power-down's wake. When EN rises, the VCO
-reaches 90% of its final amplitude in 1.75 to 2.55 ns, and the supply current
-is within 5% of its final value 6.25 to 7.82 ns after EN, with a tank
-amplitude overshoot of at most 0.46% (vco bench). The final values are taken
-from 17 to 27 ns after EN, before the driver's first window opens (about 28 ns
-after EN), because from then on the supply current pulses at the pulse rate.
-The driver's tail line starts with EN and is settled well before that window.
-The divider counts a full 32 cycles of its 1 GHz clock before the first rising
-edge of SQ, so the first pulse leaves 32.6 to 36.0 ns after EN (corners and
-mismatch samples). By then the carrier and the amplitude have settled, and the
-first pulse has the same width, amplitude and carrier as the later ones (trim
-bench final run, first_* figures). Pulses then follow every 128 carrier cycles
-while EN stays high. EN only takes effect once a power-down's wake has ended
-(see Power-down).
+idle once the gate lines have settled, that is after a power-up with PD held
+high for at least 20 ns after VDD is within its range as given in Power-down
+(Power-up row), or after a power-down's wake. When EN rises, the VCO reaches
+90% of its final amplitude in 1.75 to 2.55 ns, and the supply current is within
+5% of its final value 6.25 to 7.82 ns after EN, with a tank amplitude overshoot
+of at most 0.46% (vco bench). The final values are taken from 17 to 27 ns after
+EN, before the driver's first window opens (about 28 ns after EN), because from
+then on the supply current pulses at the pulse rate. The driver's tail line
+starts with EN and is settled well before that window. The divider counts a
+full 32 cycles of its 1 GHz clock before the first rising edge of SQ, so the
+first pulse leaves 32.6 to 36.0 ns after EN (corners and mismatch samples). By
+then the carrier and the amplitude have settled, and the first pulse has the
+same width, amplitude and carrier as the later ones (trim bench final run,
+first_* figures). Pulses then follow every 128 carrier cycles while EN stays
+high. EN only takes effect once a power-down's wake has ended (see Power-down).
 
 .. image:: plots/startup.png
 
@@ -356,16 +357,25 @@ the driver pair's coupling capacitors. The wake time is given as 120 ns.
    * - Sequence
      - Rule
    * - Power-up
-     - Hold PD high while VDD ramps and let it fall once VDD is within its
-       range. PD clamps the gate lines, so the macro starts from the state
-       that the wake deck starts from and wakes as in Leave power-down. With
-       PD low through the ramp the gate lines charge through their replica
-       legs alone, without the wake's boost, and vbdrv settles slowly. The
-       start-up figures are not given for that order, and no bench of the
-       project ramps the supply. A whole-macro run with the extracted core,
-       outside the project's benches, with EN raised 20 ns after VDD was up,
-       reached 90% of the final amplitude more than 20 ns after EN at
-       ss_cold and ss_hot.
+     - Hold PD high while VDD ramps and keep it high for at least 20 ns after
+       VDD is within its range, because the wake timer's capacitor charges only
+       while PD is high and lags a fast ramp. PD clamps the gate lines, so
+       after that hold the macro starts from the state that the wake deck
+       starts from and wakes as in Leave power-down. A whole-macro run at
+       ss_cold, schematic with the extracted core, outside the project's
+       benches (VDD ramped in 10 ns, PD falling 20 ns and EN rising 20 ns after
+       VDD was up, commit b4b1af6), started the tails 92.9 ns after PD fell,
+       reached 90% of the final amplitude 2.42 ns after them and sent the first
+       pulse 35.9 ns after them, within 0.03 dB of the later ones. A second run
+       at ss_cold, with PD falling as VDD reached its range, found the timer at
+       0.55 V of 1.08 V when PD fell, and its first pulse was 1.0 dB low. No
+       other corner was run with this order, and no bench of the project ramps
+       the supply. With PD low through the ramp the gate lines charge through
+       their replica legs alone, without the wake's boost, and vbdrv settles
+       slowly. The start-up figures are not given for that order. A whole-macro
+       run with the extracted core, outside the project's benches, with EN
+       raised 20 ns after VDD was up, reached 90% of the final amplitude more
+       than 20 ns after EN at ss_cold and ss_hot.
    * - Enter power-down
      - PD may rise at any time. The gates then stop a pulse under way (the
        mode benches raise PD while SQ is low, between pulses).

@@ -184,7 +184,7 @@ in doc/crossings.rst.
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
 | IBIAS | input | 50 uA reference current into the macro |
 | EN | input | high runs the macro; low opens every tail switch, holds the divider at the count just after DIVOUT rises (so the first pulse follows a full count after EN) and clears the polarity, with the bias on (idle) |
-| PD | input | high powers the macro down (bias, replica legs and tails off, EN ignored); after PD falls the tails wait for the wake timer, 77 to 93 ns, whatever EN does; hold high through power-up |
+| PD | input | high powers the macro down (bias, replica legs and tails off, EN ignored); after PD falls the tails wait for the wake timer, 77 to 93 ns, whatever EN does; hold high through power-up and for at least 20 ns after VDD is within its range |
 | POL | input | pulse polarity, sampled 0.3 to 0.7 ns before DIVOUT falls for the next pulse; change it on the rising edge of DIVOUT |
 | VTUNE | input | varactor control, 0.6 V |
 | FT3..FT0 | input | carrier trim code, a higher code gives a lower carrier |
