@@ -372,10 +372,7 @@ the driver pair's coupling capacitors. The wake time is given as 120 ns.
        other corner was run with this order, and no bench of the project ramps
        the supply. With PD low through the ramp the gate lines charge through
        their replica legs alone, without the wake's boost, and vbdrv settles
-       slowly. The start-up figures are not given for that order. A whole-macro
-       run with the extracted core, outside the project's benches, with EN
-       raised 20 ns after VDD was up, reached 90% of the final amplitude more
-       than 20 ns after EN at ss_cold and ss_hot.
+       slowly. The start-up figures are not given for that order.
    * - Enter power-down
      - PD may rise at any time. The gates then stop a pulse under way (the
        mode benches raise PD while SQ is low, between pulses).

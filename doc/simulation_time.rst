@@ -166,6 +166,12 @@ f43c536 (the vbdrv leg and the model's leakage line) do not explain. Why the
 machine ran at twice the speed was not examined, and one run does not show
 that the budget is met on a slower day.
 
+The fresh-clone ``.ci/run`` of commit f6e7881, whose cells differ from
+06e6bae's in one comment and whose CI benches are the same, alone on the same
+machine with an empty HOME, took 16 min 29 s (989 s) and 100.6 minutes of CPU
+time (6006.3 s user, 32.5 s system, /usr/bin/time), and ended SIGNOFF PASS in
+both configurations.
+
 Outside CI
 ----------
 
