@@ -76,7 +76,8 @@ polarity-timing: requirements layout
 		--out build/signoff/polarity > build/polarity/polarity.log 2>&1 || { tail -5 build/polarity/polarity.log; exit 1; }
 	@grep "^polarity " build/polarity/polarity.log
 
-pytest: requirements
+# tests/test_layout.py reads the drawn core
+pytest: requirements layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

@@ -705,9 +705,12 @@ Drawn core
 
 The VCO core (cross-coupled pair, varactors and trim bank) is drawn with the
 kit's device cells and is simulated from its extracted netlist (capacitance
-only) in every figure above. It covers 14497 um^2 with 575 fF of wiring
+only) in every figure above. It covers 14497 um^2 with 576 fF of wiring
 capacitance over all its nets, and passes DRC and LVS (``signoff run
-signoff/vco_core.toml``). The pair's fingers are 12.5 um wide, each bank unit
+signoff/vco_core.toml``). A second row of substrate taps runs along the tops
+of the bank switches, so that no part of an NMOS active lies more than 20 um
+from a tap, the kit's latch-up rule LU.b taken part by part
+(tests/test_layout.py). The pair's fingers are 12.5 um wide, each bank unit
 switch is one finger of 16 um and each varactor has two fingers of 5 um, so
 the extraction has 59 MOS instances, which keeps every whole-macro
 simulation short.

@@ -298,8 +298,11 @@ for bit, y in FT_Y.items():
     box("Metal2", -53.5, y - 0.2, ft_reach[bit], y + 0.2)
 box("Metal2", -53.5, VTUNE_Y - 0.2, 50.6, VTUNE_Y + 0.2)
 
-# substrate taps along the bottom
+# substrate taps along the bottom and along the switches' tops, which lie 22.6 um
+# above the bottom row: the kit allows no part of an NMOS active more than
+# 20 um from a substrate tap (LU.b). The upper row's Metal1 meets the vss edges.
 place(pcell("ptap1", w="105u", l="1u"), -52.5, -1.2)
+place(pcell("ptap1", w="104.8u", l="0.6u"), -52.4, YS + SWITCH_FINGER + 0.6)
 
 # vtune rises on the axis to the varactors
 jog("Metal2", "Metal4", 0.0, VTUNE_Y)

@@ -103,7 +103,7 @@ pulse. The mode bench sends a pulse, raises PD while SQ is low, lowers EN,
 lets PD fall and raises EN again 10 ns later, inside the wake, at every
 corner. The wake timer starts the tails 77.0 to 92.9 ns after PD falls,
 whatever EN does, and the first pulse leaves 32.7 to 36.2 ns after that. The
-drawn core is 14497 um^2 with 575 fF of wiring capacitance and 59 MOS
+drawn core is 14497 um^2 with 576 fF of wiring capacitance and 59 MOS
 instances in its extraction, and its picture, doc/vco_core_layout.png, is
 written by layout/vco_core.py.
 
@@ -165,8 +165,8 @@ in doc/crossings.rst.
   side at tt, so part of the 10 mA tail is spent in them.
 - DIVOUT is high while EN is low or PD is high, because the divider is held
   at the count just after its output rises.
-- The bank's buses are not mirrored exactly. bank3p has 36.9 fF and bank3n
-  40.3 fF to VSS in the extraction, and the lower half of each bank unit's
+- The bank's buses are not mirrored exactly. bank3p has 37.0 fF and bank3n
+  40.5 fF to VSS in the extraction, and the lower half of each bank unit's
   strips reaches its strap through Metal1 alone (about 1 ohm, which a
   capacitance-only extraction does not show).
 - The mismatch record (`make montecarlo`), the EN-high power-down order at
