@@ -172,6 +172,16 @@ machine with an empty HOME, took 16 min 29 s (989 s) and 100.6 minutes of CPU
 time (6006.3 s user, 32.5 s system, /usr/bin/time), and ended SIGNOFF PASS in
 both configurations.
 
+The fresh-clone ``.ci/run`` of commit 88fa9d9, which adds a row of substrate
+taps to the drawn core (576 fF of extracted wiring, from 575) and
+tests/test_layout.py, alone on the same machine with an empty HOME, took
+14 min 21 s (861 s) and 86.6 minutes of CPU time (5166.5 s user, 27.0 s
+system, /usr/bin/time); 336 tests passed and both configurations ended
+SIGNOFF PASS. Its report's worst-case carrier (4.021 GHz), output
+(314.0 mV), power (27.8 mW), wake (111.5 ns), PD current (15.7 uA), mask
+margin (4.95 dB) and first sidelobe (18.4 dB) are those that the datasheet
+gives; its other figures were not compared.
+
 Outside CI
 ----------
 
