@@ -706,7 +706,8 @@ Drawn core
 The VCO core (cross-coupled pair, varactors and trim bank) is drawn with the
 kit's device cells and is simulated from its extracted netlist (capacitance
 only) in every figure above. It covers 14497 um^2 with 576 fF of wiring
-capacitance over all its nets, and passes DRC and LVS (``signoff run
+capacitance over all its nets (extraction in the ``.ci/run`` of commit
+88fa9d9, whose layout adds a row of substrate taps to 06e6bae's), and passes DRC and LVS (``signoff run
 signoff/vco_core.toml``). A second row of substrate taps runs along the tops
 of the bank switches, so that no part of an NMOS active lies more than 20 um
 from a tap, the kit's latch-up rule LU.b taken part by part

@@ -104,7 +104,8 @@ lets PD fall and raises EN again 10 ns later, inside the wake, at every
 corner. The wake timer starts the tails 77.0 to 92.9 ns after PD falls,
 whatever EN does, and the first pulse leaves 32.7 to 36.2 ns after that. The
 drawn core is 14497 um^2 with 576 fF of wiring capacitance and 59 MOS
-instances in its extraction, and its picture, doc/vco_core_layout.png, is
+instances in its extraction (`.ci/run` of commit 88fa9d9, whose layout adds a
+row of substrate taps to 06e6bae's), and its picture, doc/vco_core_layout.png, is
 written by layout/vco_core.py.
 
 The planted faults are all caught: the div32 clock slip by the divide ratio
@@ -166,7 +167,7 @@ in doc/crossings.rst.
 - DIVOUT is high while EN is low or PD is high, because the divider is held
   at the count just after its output rises.
 - The bank's buses are not mirrored exactly. bank3p has 37.0 fF and bank3n
-  40.5 fF to VSS in the extraction, and the lower half of each bank unit's
+  40.5 fF to VSS in the extraction of commit 88fa9d9's layout, and the lower half of each bank unit's
   strips reaches its strap through Metal1 alone (about 1 ohm, which a
   capacitance-only extraction does not show).
 - The mismatch record (`make montecarlo`), the EN-high power-down order at
